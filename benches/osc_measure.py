@@ -48,11 +48,15 @@ def rising_edges(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def cycle_peaks(time, signal):
-    """Time and height of the positive peak of each cycle, between upward zero crossings."""
-    crossings = np.searchsorted(time, rising_edges(time, signal, 0.0))
+def cycle_bounds(time, reference):
+    """Sample indices of the upward zero crossings of reference, which delimit whole cycles."""
+    return np.searchsorted(time, rising_edges(time, reference, 0.0))
+
+
+def cycle_peaks(time, signal, bounds):
+    """Time and height of the interpolated positive peak of signal in each cycle."""
     times, heights = [], []
-    for start, stop in zip(crossings[:-1], crossings[1:]):
+    for start, stop in zip(bounds[:-1], bounds[1:]):
         top = start + int(np.argmax(signal[start:stop]))
         if 0 < top < len(signal) - 1:
             left, middle, right = signal[top - 1:top + 2]
@@ -61,6 +65,13 @@ def cycle_peaks(time, signal):
             times.append(time[top] + shift * (time[top + 1] - time[top - 1]) / 2)
             heights.append(middle - 0.25 * (left - right) * shift)
     return np.array(times), np.array(heights)
+
+
+def cycle_amplitudes(time, signal, bounds):
+    """Start time and half the peak-to-peak swing of signal in each cycle, so that a drifting mean does not count."""
+    starts = time[bounds[:-1]]
+    swings = [np.ptp(signal[start:stop]) / 2 for start, stop in zip(bounds[:-1], bounds[1:])]
+    return starts, np.array(swings)
 
 
 def envelope_rate(times, heights):
@@ -89,7 +100,8 @@ def measure(table):
     idd = charge / (span_time[-1] - span_time[0])
 
     # CRYSTAL CURRENT ENVELOPE
-    peak_times, peaks = cycle_peaks(time, table["imot"])
+    bounds = cycle_bounds(time, table["imot"])
+    peak_times, peaks = cycle_peaks(time, table["imot"], bounds)
     in_window = peak_times >= window[0]
     if np.count_nonzero(in_window) < FREQ_CYCLES - 2:
         raise MeasureError("the crystal current has fewer cycles than CLK")
@@ -98,11 +110,9 @@ def measure(table):
     rate_settled = envelope_rate(peak_times[settled], peaks[settled])
 
     # XIN AMPLITUDE OVER THE SETTLED CYCLES
-    xin_times, xin_peaks = cycle_peaks(time, table["xin"] - np.mean(table["xin"][inside]))
-    last = xin_times >= edges[-(SETTLED_CYCLES + 1)]
-    if np.count_nonzero(last) < SETTLED_CYCLES - 2:
-        raise MeasureError("XIN has fewer cycles than CLK")
-    amplitude = float(np.mean(xin_peaks[last]))
+    cycle_starts, swings = cycle_amplitudes(time, table["xin"], bounds)
+    last = cycle_starts >= edges[-(SETTLED_CYCLES + 1)]
+    amplitude = float(np.mean(swings[last]))
 
     return {
         "frequency_hz": frequency,

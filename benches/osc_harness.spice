@@ -1,0 +1,39 @@
+* Whole macro at mid code with the 80 ohm crystal, kicked to its steady amplitude
+
+.include ../spice/dectrimxtal.spice
+.include xtal.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY AND INPUTS
+vsupply supply 0 {vdd}
+rsupply supply VDD 0.5
+vload load_supply 0 {vdd}
+vref_src vref_src 0 1.20
+rref vref_src VREF 10k
+ven en_src 0 {vdd}
+ren en_src EN 1k
+vtest test_src 0 0
+rtest test_src TEST 1k
+vatest atest_src 0 0
+ratest atest_src ATEST 10k
+vlow code_low 0 0
+vhigh code_high 0 {vdd}
+rc0 code_low CODE0 1k
+rc1 code_low CODE1 1k
+rc2 code_low CODE2 1k
+rc3 code_low CODE3 1k
+rc4 code_low CODE4 1k
+rc5 code_low CODE5 1k
+rc6 code_low CODE6 1k
+rc7 code_high CODE7 1k
+
+* MACRO, CRYSTAL AND CLOCK LOAD
+xdut VDD 0 XIN XOUT EN VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 TEST ATEST CLK dectrimxtal
+xxtal XIN XOUT xtal rm=80
+xload CLK 0 0 load_supply load_supply clk_buffered sky130_fd_sc_hd__clkbuf_4
+cload clk_buffered 0 20f
+
+* KICK TO STEADY AMPLITUDE
+* Charge put on Cm rings the motional arm at about w Q. The current flows for
+* 9 ns and is then an open circuit. Each deck sets kick_charge.
+ikick xxtal.m2 xxtal.m1 pwl(0 0 1n {kick_charge / 9n} 9n {kick_charge / 9n} 10n 0)
