@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/dectrimxtal.toml
 PYTHON  ?= python3
 
-.PHONY: all netlist typ check test signoff clean
+.PHONY: all netlist typ check test signoff clean osc-state
 
 all: netlist
 
@@ -39,3 +39,8 @@ check: netlist test signoff
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+# The osc bench starts from the regulated state that these long runs reach.
+osc-state: netlist
+	$(PYTHON) benches/osc_state.py

@@ -44,6 +44,12 @@ def test_sustained_oscillation_gives_its_frequency_error():
     assert osc_measure.verdict(figures) == []
 
 
+def test_amplitude_ignores_a_drifting_mean():
+    table = synthetic()
+    table["xin"] = table["xin"] - 2e4 * table["time"]
+    assert osc_measure.measure(table)["xin_amplitude_v"] == pytest.approx(0.40, rel=5e-3)
+
+
 def test_error_is_a_magnitude_on_both_sides():
     above = osc_measure.measure(synthetic(offset_ppm=37.0))["freq_error_ppm"]
     below = osc_measure.measure(synthetic(offset_ppm=-37.0))["freq_error_ppm"]

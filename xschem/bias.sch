@@ -63,22 +63,22 @@ C {devices/lab_pin.sym} 720 300 0 1 {name=l34 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 760 270 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 760 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {I_B to regulator} 680 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1060 300 0 0 {name=R1 W=2 L=1.9 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1060 300 0 0 {name=R1 W=2 L="'1.9 * bias_r_scale'" model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l37 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1060 330 0 0 {name=l38 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1040 300 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {8.0 k in all, gm(M1) about 1/R, I_B 8.2 uA} 1000 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1380 300 0 0 {name=R2 W=2 L=1.9 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1380 300 0 0 {name=R2 W=2 L="'1.9 * bias_r_scale'" model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 270 0 0 {name=l40 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 1380 330 0 0 {name=l41 sig_type=std_logic lab=R2}
 C {devices/lab_pin.sym} 1360 300 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {8.0 k in all, gm(M1) about 1/R, I_B 8.2 uA} 1320 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1700 300 0 0 {name=R3 W=2 L=1.9 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1700 300 0 0 {name=R3 W=2 L="'1.9 * bias_r_scale'" model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l43 sig_type=std_logic lab=R2}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l44 sig_type=std_logic lab=R3}
 C {devices/lab_pin.sym} 1680 300 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {8.0 k in all, gm(M1) about 1/R, I_B 8.2 uA} 1640 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 600 0 0 {name=R4 W=2 L=1.9 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 100 600 0 0 {name=R4 W=2 L="'1.9 * bias_r_scale'" model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 570 0 0 {name=l46 sig_type=std_logic lab=R3}
 C {devices/lab_pin.sym} 100 630 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 600 0 1 {name=l48 sig_type=std_logic lab=VSS}
