@@ -1,8 +1,34 @@
 # Design notes
 
-Failures met while designing, each with its cause and the fix now in the sources. Figures name the run that made them.
+Failures met while designing the first cut, each with its cause and the fix now in the sources. Unless a note names another run, its figures come from scratch decks at tt.
+
+## Bias and core
+
+- **False operating point of the constant-gm loop.** An operating point came out with PG at -0.96 V and 8 mA in the core. Cause: the res_xhigh_po body is a behavioural resistor whose voltage-coefficient term overflows ("out of range for ^") during the direct Newton iterations, and the loop then lands on a false solution. Fix: every bench runs with `noopiter`, so the operating point goes straight to gmin stepping, and negres adds a `.nodeset` on NG, PG, XIN and XOUT.
+- **Multi-finger devices carried 7 to 16% more or less current per finger than one finger.** Cause: ngspice picks the sky130 model bin by total width. Fix: the K = 4 device of the bias and the x2 mirror in gm are separate single-finger units. The nf = 100 core still differs from the reference device in simulation.
+- **A 2.0 um finger sat on a bin edge.** Fix: the unit device is 2.5 um by 0.5 um.
+- **pfet at L = 40 had no model, and L = 20 stopped a hand-built ss_cold deck ("Pclm not positive").** Cause: the pfet bins end near 20 um. Fix: the start-up pull-up is L = 15.
+- **Rn at ss_cold was 453 ohm with the first resistor.** Cause: the start-up gm falls about 20% from tt to ss_cold, because gm R of the bias is not flat over corners. Fix: the resistor segments went from 2.05 to 1.9 um, giving 481 ohm without the temperature coefficient (`make typ` era, `signoff sim ... negres --corner ss_cold`).
+- **Rn without the resistor's temperature coefficient passes designs that miss 400 ohm.** Cause: ngspice keeps res_xhigh_po at its 25 C value. Fix: the bias resistor's length carries `bias_r_scale`, and negres sets it from the kit's body coefficient at the run's temperature and sheet resistance (1.18 at ss_cold, 0.80 at ff_hot). ss_cold then reads 420 ohm instead of 481.
+
+## Regulator
+
+- **Steal and replica currents off by 2 to 4 times.** Cause: the kit model gives 0.5 um fingers with nf = 8 about a quarter of the expected current. Fix: fingers of 2 to 4 um, each replica one finger of the steal device, and sink ratios set by L at equal finger width.
+- **The upper clamp took 30% (tt) to over 50% (ff_hot) of the OTA output current at regulation, and ff_hot had no 0 dB crossing.** Cause: the gate voltage for 1.3 I_B was only 70 to 110 mV above regulation, inside the clamp diode's exponential knee. Fix: 40 kohm of degeneration on the steal device and on both replicas, which spreads the gate voltages by the current step times R.
+- **Set amplitude 0.54 V instead of 0.40 V with matched followers and equal 1 uA sinks.** Cause: the peak follower conducts only near the crests, so its effective V_GS is larger. Fix: 0.28 uA sink on the peak follower and 1.25 uA on the reference follower, giving 0.407 V.
+- **58 uA drawn with EN low.** Cause: the hold reset shorted the peak follower's source while the divider, switched at the bottom, left its gate at VREF. Fix: the divider is switched at the top from VREF, and the reference gate moved to the switched top.
+
+## Squarer and capacitor bank
+
+- **Output-to-input transmission-gate feedback moved the duty cycle far from 50%.** Cause: the long pfet's threshold is about 1.0 V against the nfet's 0.65 V, so the gate conducts 0.23 to 0.5 times as well with the output high as with it low. Fix: the input is biased from a shorted replica of the first stage, which sits at that stage's own threshold at every supply and corner.
+- **A transmission gate from the replica to the input rectified the 0.4 V swing.** The input sat 120 to 200 mV above the replica, giving 38% duty at tt and 32% at ss_cold. Fix: a 1.3 Mohm res_xhigh_po, which is linear.
+- **Duty sigma of 1.9% over 16 samples with a first stage of 1/2 um at L = 0.15.** Fix: 2/4 um at L = 0.3, which gives a sigma of 0.5% and cuts the tt current from 32 to 12 uA.
+- **Off nodes at VDD overstress the switches.** At 1.98 V and 0.4 V peak an off node biased at VDD swings to 2.4 V, so its 1.8 V switch sees 2.4 V from drain to gate every cycle. Fix: each off node is clamped by an nfet to a level VB near 0.6 V, so every node stays between ground and VDD. The stress bench reads 1.07 V at ff_hot (`signoff sim ... stress --corner ff_hot`).
+- **A 20 Mohm res_xhigh_po pull on each off node made the LSB step 30 fF instead of 70 fF, with a gap at each carry.** Cause: its lumped parasitic put about 45 fF on each off node. Fix: the nfet clamp to VB, which gives a 69 to 77 fF step at every carry and 112 Mohm of loss at code 0.
+- **The clamp level VB was 0.81 V and moved 0.19 V with code when made by a 0.42 um nfet diode.** Fix: a 4/4 um diode, which gives 0.63 V, moving 0.035 V with code.
 
 ## Benches
 
-- **Steady-current search read node voltages instead of its own values.** The first trim deck kept its search state in vectors named `atest` and `supply`, which are also node names. After each `ac` the analysis plot answered first, so the gate voltage read back as the node's AC value and the scan never moved. Cause: ngspice looks a name up in the current plot before the constants plot. Fix: the search vectors have names that no node has, and all of them are made before the first analysis.
+- **Steady-current search read node voltages instead of its own values.** The first trim deck kept its search state in vectors named `atest` and `supply`, which are also node names. After each `ac` the analysis plot answered first, so the gate voltage read back as the node's AC value and the scan never moved. Cause: ngspice looks a name up in the current plot before the constants plot. Fix: the search vectors have names that no node has.
 - **Search vectors vanished after the first analysis.** A vector made with `let` after an analysis belongs to that analysis's plot and is gone at the next `ac`. Fix: every vector of the search is made before the first `op`, in the constants plot.
+- **XIN amplitude read low while the crystal current grew.** Cause: the first osc measurement took each XIN peak against the mean of the whole record, and XIN's mean falls for tens of microseconds through the feedback resistor. Fix: the amplitude is half the peak-to-peak swing within each cycle, and a test with a drifting mean covers it.
