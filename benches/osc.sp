@@ -4,8 +4,8 @@ dectrimxtal osc: whole macro at mid code, 80 ohm crystal, 500 cycles
 * from the integration alone, and the frequency error includes it.
 .option method=trap
 
-.include osc_harness.spice
 .include osc_state.spice
+.include osc_harness.spice
 
 .control
 set num_threads=1

@@ -34,6 +34,12 @@ xload CLK 0 0 load_supply load_supply clk_buffered sky130_fd_sc_hd__clkbuf_4
 cload clk_buffered 0 20f
 
 * KICK TO STEADY AMPLITUDE
-* Charge put on Cm rings the motional arm at about w Q. The current flows for
-* 9 ns and is then an open circuit. Each deck sets kick_charge.
-ikick xxtal.m2 xxtal.m1 pwl(0 0 1n {kick_charge / 9n} 9n {kick_charge / 9n} 10n 0)
+* Charge put on Cm rings the motional arm at about w Q. A single pulse would
+* also leave Q on the pin capacitance, a DC step of about 0.9 V between the
+* pins that drains through the feedback resistor for tens of microseconds.
+* Half the charge is therefore given back, reversed, half a cycle later,
+* which adds to the ring and leaves no net charge. Each deck sets kick_charge.
+.param kick_half = {0.5 / 16.024278e6}
+.param kick_level = {kick_charge / 18n}
+ikick xxtal.m2 xxtal.m1 pwl(0 0 1n {kick_level} 9n {kick_level} 10n 0
++ {kick_half} 0 {kick_half + 1n} {-kick_level} {kick_half + 9n} {-kick_level} {kick_half + 10n} 0)

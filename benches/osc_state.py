@@ -14,6 +14,7 @@ LIMITS = ROOT / "signoff" / "dectrimxtal.limits.toml"
 RUNS = ROOT / "build" / "signoff" / "records.sim.osc_settle" / "spec" / "osc_settle"
 OUTPUT = ROOT / "benches" / "osc_state.spice"
 F_RATED = 16.024278e6
+KICK_SHAPE = ((0.0, 0.0), (1e-9, 1.0), (9e-9, 1.0), (10e-9, 0.0))   # each half of ikick in benches/osc_harness.spice
 
 
 def corners():
@@ -42,6 +43,27 @@ def by_supply(values):
     return f"{{vdd < {below:.2f} ? {low_value:.6g} : vdd > {above:.2f} ? {high_value:.6g} : {middle_value:.6g}}}"
 
 
+def kick_charge(amplitude):
+    """Charge of the kick pulse that rings the motional arm up to a current of this amplitude.
+
+    A short pulse of charge Q gives about w Q, and the reversed half a cycle
+    later adds to it. Each pulse lasts a seventh of a cycle, so its component
+    at the crystal's frequency is a few percent less than its area; the
+    charge is raised by that ratio.
+    """
+    omega = 2 * math.pi * F_RATED
+    area = 0.0
+    phasor = 0j
+    steps = 1000
+    for (start, low), (stop, high) in zip(KICK_SHAPE[:-1], KICK_SHAPE[1:]):
+        for index in range(steps):
+            time = start + (index + 0.5) * (stop - start) / steps
+            level = low + (high - low) * (index + 0.5) / steps
+            area += level * (stop - start) / steps
+            phasor += level * (stop - start) / steps * complex(math.cos(omega * time), math.sin(omega * time))
+    return amplitude / omega * area / abs(phasor)
+
+
 def main():
     order = corners()
     if len(order) != 3:
@@ -59,8 +81,8 @@ def main():
     ]
     for node in nodes:
         values = [(vdd, states[name][node]) for name, vdd in order]
-        lines.append(f".ic v({node}) = {by_supply(values)}")
-    charges = [(vdd, states[name]["imot_amplitude"] / (2 * math.pi * F_RATED)) for name, vdd in order]
+        lines.append(f".ic v({node})={by_supply(values)}")
+    charges = [(vdd, kick_charge(states[name]["imot_amplitude"])) for name, vdd in order]
     lines.append(f".param kick_charge = {by_supply(charges)}")
     OUTPUT.write_text("\n".join(lines) + "\n")
     print(f"osc_state: wrote {OUTPUT.relative_to(ROOT)}")

@@ -76,12 +76,12 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - At 1.98 V, code 0 and 0.4 V peak on the pins, an off node biased at VDD swings to 2.38 V, so the 1.8 V switch sees 2.4 V drain to gate every cycle.
      - serious
      - Off nodes are biased near 1.0 V through a high resistance, so every node stays between ground and VDD.
-     - Capbank stress check at 1.98 V, code 0 and 0.5 V peak (see the design notes).
+     - ``stress`` bench, row ``switch_stress``: the largest voltage across a switch or off-node clamp at code 0 with 0.5 V peak on the pin, at most 1.98 V at every corner.
    * - R2-2
      - With the upper clamp at I_steal = I_B, a clamp 5% low leaves at least 80 uA in the core, and a 20 ohm crystal at ff_hot and code 0 is driven into clipping.
      - serious
-     - The upper clamp is set near 1.3 I_B, so the steal device can take the whole mirror current with margin.
-     - Regulator DC sweep at tt. The transient at code 0, ff_hot and 20 ohm with mismatch is not run yet and stands in ``signoff/pending``.
+     - The upper clamp is set for about 1.3 I_B with the steal device and its replicas degenerated, so the steal device can take the whole mirror current with margin.
+     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt), steal current over I_B of at least 1.1. The transient at code 0, ff_hot and 20 ohm with mismatch is not run yet and stands in ``signoff/pending``.
    * - R2-3
      - negres reports Rn without the resistor's temperature coefficient, so anything between 400 and about 470 ohm simulated at ss_cold passes although the real part misses 400.
      - serious
