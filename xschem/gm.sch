@@ -16,19 +16,19 @@ C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=XIN}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {100 bias units, gm 11.3 mS at 775 uA} 40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=0.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=IBC}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=IBC}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {unit diode, takes I_B - I_steal} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 0 0 0 {name=M3 L=0.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long diode, IBC near 1 V for steal headroom} 360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 0 0 0 {name=M3 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -30 0 0 {name=l9 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l10 sig_type=std_logic lab=IBC}
 C {devices/lab_pin.sym} 760 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {2 units, one each} 680 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=M7 L=0.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 x the diode, one each} 680 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=M7 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l13 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l14 sig_type=std_logic lab=IBC}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l15 sig_type=std_logic lab=VSS}

@@ -110,12 +110,12 @@ C {devices/lab_pin.sym} 120 370 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 400 0 1 {name=l67 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 120 400 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {lower clamp stack, equal to tail} 40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 400 0 0 {name=M19 L=2 W=9.9 nf=1 mult=1 ad=2.871 as=2.871 pd=20.38 ps=20.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 400 0 0 {name=M19 L=2 W=13 nf=1 mult=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 430 0 0 {name=l69 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 440 370 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 400 0 1 {name=l71 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 440 400 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {replica current, clamp at 1.3 I_B} 360 450 0 0 0.2 0.2 {}
+T {replica current, clamp near 1.6 I_B, clear of regulation} 360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 740 400 0 0 {name=R1 W=0.69 L=105 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 370 0 0 {name=l73 sig_type=std_logic lab=DTOP}
 C {devices/lab_pin.sym} 740 430 0 0 {name=l74 sig_type=std_logic lab=VTAP}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1720 830 0 0 {name=l141 sig_type=std_logic lab=NL}
 C {devices/lab_pin.sym} 1680 800 0 1 {name=l142 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l143 sig_type=std_logic lab=VSS}
 T {steal replica at tail current} 1640 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2020 800 0 0 {name=R7 W=1.41 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2020 800 0 0 {name=R7 W=1.41 L=18 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l144 sig_type=std_logic lab=NL}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l145 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2000 800 0 1 {name=l146 sig_type=std_logic lab=VSS}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 120 1030 0 0 {name=l152 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 80 1000 0 1 {name=l153 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 120 1000 0 0 {name=l154 sig_type=std_logic lab=VSS}
 T {steal replica, one finger} 40 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 420 1000 0 0 {name=R8 W=1.41 L=108 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 420 1000 0 0 {name=R8 W=1.41 L=72 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l155 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 1000 0 1 {name=l157 sig_type=std_logic lab=VSS}
@@ -267,11 +267,11 @@ C {devices/lab_pin.sym} 1720 1030 0 0 {name=l171 sig_type=std_logic lab=NST}
 C {devices/lab_pin.sym} 1680 1000 0 1 {name=l172 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1720 1000 0 0 {name=l173 sig_type=std_logic lab=VSS}
 T {steal, 10.4 uA at the upper clamp} 1640 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2020 1000 0 0 {name=R6 W=1.41 L=27 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2020 1000 0 0 {name=R6 W=1.41 L=18 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 970 0 0 {name=l174 sig_type=std_logic lab=NST}
 C {devices/lab_pin.sym} 2020 1030 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2000 1000 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {40 kohm, spreads the clamps apart} 1960 1050 0 0 0.2 0.2 {}
+T {27 kohm, spreads the clamps, leaves steal headroom} 1960 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1000 0 0 {name=M51 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 970 0 0 {name=l177 sig_type=std_logic lab=VOTA}
 C {devices/lab_pin.sym} 2360 1030 0 0 {name=l178 sig_type=std_logic lab=VG}
