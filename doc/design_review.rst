@@ -45,8 +45,8 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - 7
      - The OTA sits at its rail at rest, slews 0.5 V of dead zone while the envelope grows 12 to 33 times, and XIN clips.
      - serious
-     - Replica-biased clamps hold the OTA output between "steal just off" and "steal about 1.3 I_B". EN low resets the loop filter and the hold capacitor.
-     - Clamps and reset are in the regulator schematic and were checked by a DC sweep and an EN toggle at tt. The model's overshoot figure and the recorded 3 ms start-up come later.
+     - Replica-biased clamps hold the OTA output between "steal just off" and "steal about 1.6 I_B". EN low resets the loop filter and the hold capacitor.
+     - ``clamp`` bench for the upper clamp at every corner. The lower clamp and the EN reset were run once in scratch decks at tt (a DC sweep of the steal current and an EN toggle), which are not part of the project. The model's overshoot figure and the recorded 3 ms start-up come later.
    * - 8
      - A signed frequency figure is negative at every corner from pulling plus the -21 ppm trapezoidal shift, and gear-2 shifts by -82 ppm.
      - serious
@@ -80,8 +80,8 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - R2-2
      - With the upper clamp at I_steal = I_B, a clamp 5% low leaves at least 80 uA in the core, and a 20 ohm crystal at ff_hot and code 0 is driven into clipping.
      - serious
-     - The upper clamp is set for about 1.3 I_B with the steal device and its replicas degenerated, so the steal device can take the whole mirror current with margin.
-     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt), steal current over I_B of at least 1.1. The transient at code 0, ff_hot and 20 ohm with mismatch is not run yet and stands in ``signoff/pending``.
+     - Held. The first cut also failed it for another reason: the steal device's degeneration left it no headroom at ff_hot, so 35 uA stayed in the core at full steal. The gm input diode now sits near 1 V, the degeneration is 27 kohm, and the upper clamp is near 1.6 I_B.
+     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt): the core current left at the upper clamp is at most 0.5% of the start-up current. The transient at code 0, ff_hot and 20 ohm with mismatch is not run yet and stands in ``signoff/pending``.
    * - R2-3
      - negres reports Rn without the resistor's temperature coefficient, so anything between 400 and about 470 ohm simulated at ss_cold passes although the real part misses 400.
      - serious

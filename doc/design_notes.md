@@ -18,6 +18,9 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **Set amplitude 0.54 V instead of 0.40 V with matched followers and equal 1 uA sinks.** Cause: the peak follower conducts only near the crests, so its effective V_GS is larger. Fix: 0.28 uA sink on the peak follower and 1.25 uA on the reference follower, giving 0.407 V.
 - **58 uA drawn with EN low.** Cause: the hold reset shorted the peak follower's source while the divider, switched at the bottom, left its gate at VREF. Fix: the divider is switched at the top from VREF, and the reference gate moved to the switched top.
 
+- **At ff_hot the steal device could not cut the core below 35 uA, so trim and pushing found Rn above 80 ohm at code 0 even at full steal.** Cause: the steal current flows through its 40 kohm degeneration, and its drain sat at the gm input diode's 0.46 V, so the steal current was limited to about V(IBC)/R, close to I_B. A 20 ohm crystal at code 0 needs about 13 uA of core current there. A stacked input diode fixed the headroom but starved the bias output at ss_cold (Rn fell from 424 to 268 ohm). Fix: the gm input diode and its mirror are L = 4, W = 1 (IBC near 1 V), and the degeneration is 27 kohm. The `clamp` bench now reads 0.03% of the start-up current left at ff_hot.
+- **With less degeneration the upper clamp leaked at regulation and the OTA's DC gain fell to 2 dB at ff_hot.** Cause: the clamp diode's knee came within about 100 mV of the regulation level. Fix: the upper-clamp replica runs at 3.2 uA instead of 2.4 uA, which puts the clamp near 1.6 I_B. The `ota` bench then reads 28 dB at tt and 16 dB at ff_hot with 90 to 116 degrees of phase margin.
+
 ## Squarer and capacitor bank
 
 - **Output-to-input transmission-gate feedback moved the duty cycle far from 50%.** Cause: the long pfet's threshold is about 1.0 V against the nfet's 0.65 V, so the gate conducts 0.23 to 0.5 times as well with the output high as with it low. Fix: the input is biased from a shorted replica of the first stage, which sits at that stage's own threshold at every supply and corner.
@@ -31,4 +34,5 @@ Failures met while designing the first cut, each with its cause and the fix now 
 
 - **Steady-current search read node voltages instead of its own values.** The first trim deck kept its search state in vectors named `atest` and `supply`, which are also node names. After each `ac` the analysis plot answered first, so the gate voltage read back as the node's AC value and the scan never moved. Cause: ngspice looks a name up in the current plot before the constants plot. Fix: the search vectors have names that no node has.
 - **Search vectors vanished after the first analysis.** A vector made with `let` after an analysis belongs to that analysis's plot and is gone at the next `ac`. Fix: every vector of the search is made before the first `op`, in the constants plot.
+- **The osc run spent its first 10 us with the steal device on its upper clamp.** Cause: the kick that sets the crystal to its steady amplitude was one pulse of charge across Cm, which also leaves that charge on the pin capacitance, a DC step of about 0.9 V between the pins. The peak detector caught the first crests and held the loop off for 8 us. Fix: half the charge is given back, reversed, half a cycle later, which adds to the ring and leaves no net charge. The osc run at tt then reads an envelope rate of -56 per second and 0.418 V at XIN.
 - **XIN amplitude read low while the crystal current grew.** Cause: the first osc measurement took each XIN peak against the mean of the whole record, and XIN's mean falls for tens of microseconds through the feedback resistor. Fix: the amplitude is half the peak-to-peak swing within each cycle, and a test with a drifting mean covers it.
