@@ -96,11 +96,11 @@ C {devices/lab_pin.sym} 760 630 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {senses loop current, turns M9 off} 680 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 600 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 570 0 0 {name=l57 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1080 570 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1040 600 0 1 {name=l58 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 1080 630 0 0 {name=l59 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {injects until NG reaches VGS} 1000 660 0 0 0.2 0.2 {}
+T {injects from VDD until NG reaches VGS} 1000 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 600 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l61 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 1360 600 0 1 {name=l62 sig_type=std_logic lab=ENB}
