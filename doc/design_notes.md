@@ -5,6 +5,7 @@ Failures met while designing the first cut, each with its cause and the fix now 
 ## Bias and core
 
 - **False operating point of the constant-gm loop.** An operating point came out with PG at -0.96 V and 8 mA in the core. Cause: the res_xhigh_po body is a behavioural resistor whose voltage-coefficient term overflows ("out of range for ^") during the direct Newton iterations, and the loop then lands on a false solution. Fix: every bench runs with `noopiter`, so the operating point goes straight to gmin stepping, and negres adds a `.nodeset` on NG, PG, XIN and XOUT.
+- **The bias did not start at ss_cold: I_B stayed at 0.12 uA after every supply ramp and EN toggle.** Cause: the start-up injector ran from PG into NG, so while it conducted it held PG and NG together at 0.57 V. At -40 C and 1.62 V the pfet diode then had too little gate drive to carry the loop, NG never reached the level at which the sense device turns the start-up off, and the circuit stayed in that state. The operating-point benches did not show it, because their nodesets steer them to the conducting state. Fix: the injector's drain goes to VDD, so it only lifts NG and the loop pulls PG down itself. `bias_start` then settles within 0.14 us at every corner.
 - **Multi-finger devices carried 7 to 16% more or less current per finger than one finger.** Cause: ngspice picks the sky130 model bin by total width. Fix: the K = 4 device of the bias and the x2 mirror in gm are separate single-finger units. The nf = 100 core still differs from the reference device in simulation.
 - **A 2.0 um finger sat on a bin edge.** Fix: the unit device is 2.5 um by 0.5 um.
 - **pfet at L = 40 had no model, and L = 20 stopped a hand-built ss_cold deck ("Pclm not positive").** Cause: the pfet bins end near 20 um. Fix: the start-up pull-up is L = 15.
