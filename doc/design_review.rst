@@ -30,7 +30,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - 4
      - Turning a bit on steps both pins and stops CLK inside the count window, so a +25 ppm crystal at tt ends at code 127 instead of 132.
      - serious
-     - The logic waits 2^12 reference periods after start and after every code change, and the model carries the same dead time. Biasing the off nodes near 1.0 V (case R2-1) also roughly halves the step.
+     - The logic waits 2^12 reference periods after start and after every code change, and the model carries the same dead time. The off nodes now rest near 0.6 V instead of VDD (case R2-1), so the step should be smaller, but it has not been simulated.
      - Not built yet: recorded code-step run at ss_cold, logic-bench check that nothing is counted during the wait, row ``trim_residual``.
    * - 5
      - A detector referred to ground regulates at 0.57 V because XIN's mean falls as the core goes towards class C.
@@ -75,7 +75,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - R2-1
      - At 1.98 V, code 0 and 0.4 V peak on the pins, an off node biased at VDD swings to 2.38 V, so the 1.8 V switch sees 2.4 V drain to gate every cycle.
      - serious
-     - Off nodes are biased near 1.0 V through a high resistance, so every node stays between ground and VDD.
+     - Each off node is clamped by a small nfet to a level near 0.6 V made inside the bank, a high impedance at 16 MHz, so every node stays between ground and VDD.
      - ``stress`` bench, row ``switch_stress``: the largest voltage across a switch or off-node clamp at code 0 with 0.5 V peak on the pin, at most 1.98 V at every corner.
    * - R2-2
      - With the upper clamp at I_steal = I_B, a clamp 5% low leaves at least 80 uA in the core, and a 20 ohm crystal at ff_hot and code 0 is driven into clipping.
