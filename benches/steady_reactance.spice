@@ -50,6 +50,7 @@ let f_series = 1 / (2 * pi * sqrt(14.1e-3 * 7e-15))
 let omega = 2 * pi * f_rated
 let rm_target = 80
 let search_ok = 1
+let ncase = 0
 let ncase = length(case_code)
 let ppm_first = 0
 let ppm_last = 0
@@ -169,5 +170,9 @@ while idx < ncase
     let isupply_max = isupply
   end
   let idx = idx + 1
+end
+if ncase < 1
+  echo "steady_reactance: no cases given"
+  let search_ok = 0
 end
 .endc

@@ -16,7 +16,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - Trim bench at rest runs the core at its start-up gm. At code 255 and tt the core's Ra of -985 ohm pulls CL_eff from 15.6 to 11.2 pF, so ``down_ppm`` reads 22.8 at tt and -47.5 at ff_hot.
      - serious
      - Every reactance figure is taken at the steady core current, where the small-signal -Re Zc at that code is 80 ohm. TEST opens the loop and ATEST sets the steal gate. The search starts from full steal, so it finds the low-current side of the Rn peak.
-     - ``trim`` and ``pushing`` benches (``benches/steady_reactance.spice``), rows ``trim_down``, ``trim_up``, ``pushing``. Each prints the supply current it used. The model's code table comes later with the model.
+     - ``trim`` and ``pushing`` benches (``benches/steady_reactance.spice``), rows ``trim_down``, ``trim_up``, ``pushing``. Each prints the supply current at the steady point it used. ``tests/test_steady_reactance.py`` runs both decks on an ideal stand-in with a known impedance, with the supply pulling either way. The model's code table comes later with the model.
    * - 2
      - A typed trim target of 2,100,324 counts is 4.8 ppm low, so every residual is at least 3.7 ppm.
      - serious
