@@ -66,7 +66,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - An inverter offset moves both edges, and a first-stage threshold 100 mV off VDD/2 costs about 3.4% of duty.
      - moderate
      - The self-biased first stage is sized for a threshold at VDD/2 at every supply. The budget is 1.5% for corners and 2.5% for mismatch.
-     - ``duty`` bench, rows ``duty`` and ``duty_mismatch`` (16 seeds).
+     - ``duty`` bench, rows ``duty`` and ``duty_mismatch`` (16 seeds). ``tests/test_duty_measure.py`` checks the deck's measurement on a stand-in clock of 30, 50 and 70% duty.
    * - 12
      - The circuit fault that must move a model figure reruns the model bench at every corner, about 18 CPU minutes.
      - moderate

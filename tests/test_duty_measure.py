@@ -1,0 +1,45 @@
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests" / "cases" / "squarer_standin.spice"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def expected_duty(threshold):
+    return 100 * (0.5 - math.asin((threshold - 0.45) / 0.40) / math.pi)
+
+
+def run_duty(tmp_path, threshold, high=1.0):
+    """The committed duty deck with the stand-in squarer in place of the cell and the standard cells."""
+    text = (ROOT / "benches" / "duty.sp").read_text()
+    text = re.sub(r"^\.include \$PDK_ROOT\S*\n", f".include {STANDIN}\n", text, flags=re.M)
+    title, rest = text.split("\n", 1)
+    deck = f"{title}\n.param vdd=1.8 standin_threshold={threshold} standin_high={high}\n{rest}"
+    path = tmp_path / "duty.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return figures, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("threshold", [0.45, 0.45 + 0.40 * math.sin(0.2 * math.pi), 0.45 - 0.40 * math.sin(0.2 * math.pi)])
+def test_duty_of_a_known_clock(tmp_path, threshold):
+    figures, log = run_duty(tmp_path, threshold)
+    assert figures["duty_pct"] == pytest.approx(expected_duty(threshold), abs=0.3), log
+
+
+def test_supply_current_of_the_stand_in(tmp_path):
+    figures, log = run_duty(tmp_path, 0.45)
+    assert figures["idd_ua"] == pytest.approx(18.0, rel=0.02), log
+
+
+def test_no_figure_from_a_stopped_clock(tmp_path):
+    figures, _ = run_duty(tmp_path, 0.45, high=0.0)
+    assert "duty_pct" not in figures
