@@ -81,7 +81,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - With the upper clamp at I_steal = I_B, a clamp 5% low leaves at least 80 uA in the core, and a 20 ohm crystal at ff_hot and code 0 is driven into clipping.
      - serious
      - Held. The first cut also failed it for another reason: the steal device's degeneration left it no headroom at ff_hot, so 35 uA stayed in the core at full steal. The gm input diode now sits near 1 V, the degeneration is 27 kohm, and the upper clamp is near 1.6 I_B.
-     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt): the core current left at the upper clamp is at most 0.5% of the start-up current. The transient at code 0, ff_hot and 20 ohm with mismatch is not run yet and stands in ``signoff/pending``.
+     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt): the core current left at the upper clamp is at most 0.5% of the start-up current. A 200 us transient at code 0, ff_hot and 20 ohm without mismatch was run once outside CI from a scratch copy of the osc_settle deck: XIN swung 0.47 V peak at 145 to 150 us and 0.44 V at 195 to 200 us, still settling towards VREF/3, with the OTA output at 1.08 V, below its upper clamp. The same case with mismatch is not run and stands in ``signoff/pending``.
    * - R2-3
      - negres reports Rn without the resistor's temperature coefficient, so anything between 400 and about 470 ohm simulated at ss_cold passes although the real part misses 400.
      - serious

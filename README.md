@@ -82,7 +82,7 @@ python3 -m pip install numpy pytest && make check
 
 CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints `signoff/pending`. From a clean clone with an empty HOME on an 8-core machine, `.ci/run` took 5 minutes 25 seconds, of which `make check` took 324 s.
 
-Longer records are make targets whose results are committed. `make osc-state` reruns 4,000 cycles at each corner and rewrites the osc bench's initial conditions. It takes about 15 minutes on 8 cores and must be rerun after any change that moves the regulated state.
+Longer records are make targets whose results are committed. `make osc-state` reruns 4,000 cycles at each corner and rewrites the osc bench's initial conditions. It took about 20 minutes here, the three corners in parallel, and must be rerun after any change that moves the regulated state.
 
 ## Layout of the repository
 
