@@ -17,9 +17,12 @@ let from = 247.5u
 let to = 250u
 let names = 0
 foreach node xin xout xdut.xregulator.vpk xdut.xregulator.vf xdut.xregulator.vota xdut.xregulator.vg xdut.xbank_xin.x0 xdut.xbank_xin.x1 xdut.xbank_xin.x2 xdut.xbank_xin.x3 xdut.xbank_xin.x4 xdut.xbank_xin.x5 xdut.xbank_xin.x6 xdut.xbank_xout.x0 xdut.xbank_xout.x1 xdut.xbank_xout.x2 xdut.xbank_xout.x3 xdut.xbank_xout.x4 xdut.xbank_xout.x5 xdut.xbank_xout.x6
+  let mean_value = -1e9
   meas tran mean_value avg v($node) from=$&from to=$&to
   echo "state $node $&mean_value"
 end
+let imot_max = -1e9
+let imot_min = 1e9
 meas tran imot_max max i(v.xxtal.vsense) from=$&from to=$&to
 meas tran imot_min min i(v.xxtal.vsense) from=$&from to=$&to
 let imot_amplitude = (imot_max - imot_min) / 2

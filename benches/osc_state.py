@@ -30,7 +30,8 @@ def read_state(corner):
     state = {}
     for name, value in re.findall(r"^state (\S+) (\S+)\s*$", log.read_text(), re.M):
         state[name] = float(value)
-    if "imot_amplitude" not in state or len(state) < 3 or not all(map(math.isfinite, state.values())):
+    # A measure that failed leaves the -1e9 it was preset to.
+    if "imot_amplitude" not in state or len(state) < 3 or not all(math.isfinite(value) and abs(value) < 1e3 for value in state.values()):
         raise SystemExit(f"osc_state: incomplete state in {log}")
     return state
 
