@@ -112,6 +112,8 @@ def measure(table):
     # XIN AMPLITUDE OVER THE SETTLED CYCLES
     cycle_starts, swings = cycle_amplitudes(time, table["xin"], bounds)
     last = cycle_starts >= edges[-(SETTLED_CYCLES + 1)]
+    if np.count_nonzero(last) < SETTLED_CYCLES - 2:
+        raise MeasureError("the crystal current has fewer settled cycles than CLK")
     amplitude = float(np.mean(swings[last]))
 
     return {
@@ -126,7 +128,7 @@ def measure(table):
 
 def verdict(figures):
     """Reasons to withhold the frequency figure; empty when the run shows a sustained, regulated oscillation."""
-    reasons = []
+    reasons = [f"{name} is not a number" for name, value in figures.items() if not math.isfinite(value)]
     if figures["envelope_rate_per_s"] <= -DECAY_LIMIT:
         reasons.append(f"envelope decays at {-figures['envelope_rate_per_s']:.0f}/s, limit {DECAY_LIMIT:.0f}/s")
     if abs(figures["settled_rate_per_s"]) >= SETTLED_RATE:

@@ -15,7 +15,6 @@ save v(xin) v(xout) i(v.xxtal.vsense) v(xdut.xregulator.vpk) v(xdut.xregulator.v
 tran 0.624n 250u 0 0.624n
 let from = 247.5u
 let to = 250u
-let names = 0
 foreach node xin xout xdut.xregulator.vpk xdut.xregulator.vf xdut.xregulator.vota xdut.xregulator.vg xdut.xbank_xin.x0 xdut.xbank_xin.x1 xdut.xbank_xin.x2 xdut.xbank_xin.x3 xdut.xbank_xin.x4 xdut.xbank_xin.x5 xdut.xbank_xin.x6 xdut.xbank_xout.x0 xdut.xbank_xout.x1 xdut.xbank_xout.x2 xdut.xbank_xout.x3 xdut.xbank_xout.x4 xdut.xbank_xout.x5 xdut.xbank_xout.x6
   let mean_value = -1e9
   meas tran mean_value avg v($node) from=$&from to=$&to

@@ -89,6 +89,12 @@ def test_amplitude_outside_its_window_gives_no_figure():
         assert any("amplitude" in reason for reason in reasons)
 
 
+def test_a_figure_that_is_not_a_number_gives_no_figure():
+    figures = osc_measure.measure(synthetic())
+    figures["xin_amplitude_v"] = float("nan")
+    assert any("not a number" in reason for reason in osc_measure.verdict(figures))
+
+
 def test_too_short_a_run_fails():
     with pytest.raises(osc_measure.MeasureError):
         osc_measure.measure(synthetic(cycles=300))
