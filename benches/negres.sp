@@ -36,26 +36,14 @@ xstatic XIN XOUT xtal_static
 * TEST CURRENT
 iac XOUT XIN dc 0 ac 1
 
-* TEMPERATURE AND SHEET RESISTANCE
-* ngspice keeps res_xhigh_po at its 25 C value. These probes give the body
-* coefficient of the kit's model, tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6,
-* which scales the bias resistor before the measurement.
-btemperature temperature_probe 0 v = temper
-bsheet sheet_probe 0 v = {sw_sky130_fd_pr__res_xhigh_po_rs}
-
 * The constant-gm loop has a false solution with res_xhigh_po, so the
 * operating point is steered towards the conducting state.
 .nodeset v(xdut.xcore.xbias.NG)=0.72 v(xdut.xcore.xbias.PG)=0.64 v(XIN)=0.7 v(XOUT)=0.7
 
+.include kit_tc.spice
+
 .control
 set num_threads=1
-op
-let celsius = v(temperature_probe) - 25
-let tc1 = -1.47e-3 - 5e-7 * v(sheet_probe)
-let r_scale = 1 + tc1 * celsius + 2.7e-6 * celsius * celsius
-echo "bias resistor scaled by $&r_scale for its temperature coefficient"
-alterparam bias_r_scale = $&r_scale
-reset
 op
 let icore = @m.xdut.xcore.xgm.xm5.msky130_fd_pr__pfet_01v8[id]
 let gmcore = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[gm]
@@ -80,9 +68,8 @@ echo "Zc imaginary part: $&xc ohm"
 * Print no figure from a bias that did not start.
 if $started = 1
   echo "rn_ohm = $&rn"
-  echo "bias_r_scale = $&op1.r_scale"
-  echo "icore_ua = $&op2.icore_ua"
-  echo "gm_ms = $&op2.gm_ms"
+  echo "icore_ua = $&op1.icore_ua"
+  echo "gm_ms = $&op1.gm_ms"
 else
   echo "bias not conducting at the operating point"
 end

@@ -6,6 +6,7 @@ dectrimxtal osc: whole macro at mid code, 80 ohm crystal, 500 cycles
 
 .include osc_state.spice
 .include osc_harness.spice
+.include kit_tc.spice
 
 .control
 set num_threads=1

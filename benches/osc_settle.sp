@@ -6,6 +6,7 @@ dectrimxtal osc_settle: 4,000 cycles to the regulated state, for the osc initial
 .param kick_charge = 8.8p
 
 .include osc_harness.spice
+.include kit_tc.spice
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ let case_vdd = 1.62 + vector(3) * 0.18
 .include ../spice/dectrimxtal.spice
 .include xtal.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include kit_tc.spice
 .include steady_reactance.spice
 
 .control

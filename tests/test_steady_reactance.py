@@ -54,6 +54,7 @@ def run_bench(tmp_path, bench, gmax=5e-3, push=1.0, vdd=1.8, drop_cases=False):
     text = text.replace(".include ../spice/dectrimxtal.spice", f".include {STANDIN}")
     text = re.sub(r"^\.include \$PDK_ROOT\S*\n", "", text, flags=re.M)
     text = text.replace(".include xtal.spice", f".include {BENCHES / 'xtal.spice'}")
+    text = text.replace(".include kit_tc.spice\n", "")
     text = text.replace(".include steady_reactance.spice", f".include {BENCHES / 'steady_reactance.spice'}")
     if drop_cases:
         text = re.sub(r"\.control\nlet case_code.*?\.endc\n", "", text, count=1, flags=re.S)
