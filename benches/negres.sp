@@ -45,17 +45,12 @@ iac XOUT XIN dc 0 ac 1
 .control
 set num_threads=1
 op
-let icore = @m.xdut.xcore.xgm.xm5.msky130_fd_pr__pfet_01v8[id]
-let gmcore = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[gm]
-let ib = @m.xdut.xcore.xbias.xm6.msky130_fd_pr__pfet_01v8[id]
+let isupply_ua = -i(vsup) * 1e6
 let vxin = v(XIN)
 let vxout = v(XOUT)
-let icore_ua = abs(icore) * 1e6
-let gm_ms = gmcore * 1e3
-let ib_ua = abs(ib) * 1e6
-echo "operating point: XIN $&vxin V, XOUT $&vxout V, I_B $&ib_ua uA"
+echo "operating point: XIN $&vxin V, XOUT $&vxout V, macro supply $&isupply_ua uA"
 set started = 0
-if ib_ua > 2 and icore_ua > 100
+if isupply_ua > 100 and vxin > 0.2
   set started = 1
 end
 
@@ -68,8 +63,7 @@ echo "Zc imaginary part: $&xc ohm"
 * Print no figure from a bias that did not start.
 if $started = 1
   echo "rn_ohm = $&rn"
-  echo "icore_ua = $&op1.icore_ua"
-  echo "gm_ms = $&op1.gm_ms"
+  echo "isupply_ua = $&op1.isupply_ua"
 else
   echo "bias not conducting at the operating point"
 end
