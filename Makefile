@@ -5,10 +5,12 @@ NETDIR  := build/netlist
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/dectrimxtal.toml
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := build/layout/bias.mag build/layout/gm.mag
 
-.PHONY: all netlist typ check test signoff clean osc-state
+.PHONY: all netlist drawn layout typ corners mc crossings check test signoff clean osc-state
 
-all: netlist
+all: netlist drawn
 
 # LEAF NETLISTS
 # Each xschem run gets its own undo store, so parallel make does not cut netlists short.
@@ -19,23 +21,49 @@ $(NETDIR)/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETDIR) $<
 	@grep -q '^\*\*\.ends' $@ || { echo "xschem: no complete netlist for $*"; rm -f $@; exit 1; }
 
+# DRAWN CORE
+drawn: $(DRAWN)
+
+$(DRAWN) &: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@for cell in $(DRAWN); do test -s $$cell || { echo "magic: $$cell not written"; exit 1; }; done
+
+layout: netlist drawn
+	signoff run signoff/core.toml
+
 # BENCHES
-typ: netlist
+typ: netlist drawn
 	signoff sim $(CONFIG) osc --corner tt
+
+corners: netlist drawn
+	signoff sim $(CONFIG) osc
+	$(PYTHON) benches/osc_table.py build/signoff/dectrimxtal.sim.osc/spec/osc
+
+mc: netlist drawn
+	signoff sim $(CONFIG) osc --samples 16
+	$(PYTHON) benches/osc_table.py build/signoff/dectrimxtal.sim.osc/spec/osc
+
+crossings: netlist drawn
+	@for bench in negres bias_start ota clamp duty stress trim; do \
+	  for corner in ss_cold_typ_passives ff_hot_low_supply ss_low_passives ff_high_passives; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 # OWN TESTS
 test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: netlist
+signoff: netlist drawn
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: netlist test signoff
+check: netlist drawn test signoff
 
 clean:
 	rm -rf build
