@@ -19,25 +19,31 @@ ven_c ensrc_c 0 pwl(0 0 1u 0 2u {vdd} 30u {vdd} 30.001u 0 50u 0 50.001u {vdd})
 ren_c ensrc_c en_c 1k
 
 * CORES
+* The pins carry the crystal's shunt and pin capacitance only. The motional
+* arm would ring at 16 MHz for the whole millisecond and force tenfold
+* smaller steps, and it has no bearing on the bias settling.
 xcore_a vdd_a 0 en_a xin_a xout_a ibc_a ibr_a core
 xcore_b vdd_b 0 en_b xin_b xout_b ibc_b ibr_b core
 xcore_c vdd_c 0 en_c xin_c xout_c ibc_c ibr_c core
-xxtal_a xin_a xout_a xtal rm=80 offset_ppm=0
-xxtal_b xin_b xout_b xtal rm=80 offset_ppm=0
-xxtal_c xin_c xout_c xtal rm=80 offset_ppm=0
+xpins_a xin_a xout_a xtal_static
+xpins_b xin_b xout_b xtal_static
+xpins_c xin_c xout_c xtal_static
 
 * REGULATOR INPUT STAND-IN
-* The probe sources read I_B as the bias delivers it. IBC is the same mirror output.
+* The probe sources read I_B as the bias delivers it into the regulator's
+* input diode. IBC is the same mirror output and feeds the core's own input.
 vprobe_a ibr_a rin_a 0
 vprobe_b ibr_b rin_b 0
 vprobe_c ibr_c rin_c 0
-xrin_a rin_a rin_a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrin_b rin_b rin_b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrin_c rin_c rin_c 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrin_a rin_a rin_a 0 0 sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=31 m=31
+xrin_b rin_b rin_b 0 0 sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=31 m=31
+xrin_c rin_c rin_c 0 0 sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=31 m=31
 
 * THRESHOLDS
 vth98 th98 0 {0.98 * vdd}
 vthen then 0 {0.5 * vdd}
+
+.include kit_tc.spice
 
 .control
 set num_threads=1

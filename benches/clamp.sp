@@ -1,13 +1,11 @@
 dectrimxtal clamp: core current left at the OTA's upper clamp
 
-* With the detector driven far above its reference the OTA rests on its
-* upper clamp, and the steal device must then take nearly the whole bias
-* current. Otherwise a low-ESR crystal at code 0 and a fast corner needs
-* less core current than the loop can reach, and the pins clip. The figure
-* is the core current at the upper clamp as a share of its start-up value.
-
+* SUPPLIES AND CONTROLS
+* The gm block has its own supply, whose current is the core current.
 vsupply supply 0 {vdd}
 rsupply supply VDD 0.5
+vgm_supply supply_gm 0 {vdd}
+rgm_supply supply_gm VDD_GM 0.5
 ven en_src 0 {vdd}
 ren en_src EN 1k
 vref_src vref_src 0 1.20
@@ -15,7 +13,8 @@ rref vref_src VREF 10k
 rtest TEST 0 1k
 ratest ATEST 0 10k
 
-xcore VDD 0 EN XIN XOUT IBC IBR core
+xbias VDD 0 EN IBC IBR bias
+xgm VDD_GM 0 EN IBC XIN XOUT gm
 xregulator VDD 0 EN VREF XIN IBR IBC TEST ATEST regulator
 xstatic XIN XOUT xtal_static
 
@@ -25,23 +24,33 @@ xstatic XIN XOUT xtal_static
 vpeak peak_src 0 0.80
 rpeak peak_src xregulator.gpk 10k
 
+* The constant-gm loop has a false solution with res_xhigh_po, so the
+* operating point is steered towards the conducting state.
+.nodeset v(xbias.NG)=0.72 v(xbias.PG)=0.64 v(XIN)=0.7 v(XOUT)=0.7
+
 .include ../spice/core.spice
 .include xtal.spice
+.include kit_tc.spice
 
 .control
 set num_threads=1
 let idle_ua = 0
 let clamped_ua = 0
 op
-let idle_ua = abs(@m.xcore.xgm.xm5.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let idle_ua = -i(vgm_supply) * 1e6
+set idle_text = "$&idle_ua"
 alter vpeak dc = 1.60
 op
-let clamped_ua = abs(@m.xcore.xgm.xm5.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let clamped_ua = -i(vgm_supply) * 1e6
 let gate_v = v(xregulator.vg)
-echo "core current $&idle_ua uA at idle, $&clamped_ua uA at the upper clamp, steal gate $&gate_v V"
-if idle_ua > 100
-  let residual_pct = 100 * clamped_ua / idle_ua
+echo "core current $idle_text uA at idle, $&clamped_ua uA at the upper clamp, steal gate $&gate_v V"
+
+* Print no figure from a bias that did not start.
+if $idle_text > 100
+  let residual_pct = 100 * clamped_ua / $idle_text
   echo "residual_pct = $&residual_pct"
+else
+  echo "bias not conducting at idle, no figure"
 end
 .endc
 .end

@@ -24,6 +24,8 @@ cw_clk CLK 0 10f
 xload CLK 0 0 VDDL VDDL clk_buf sky130_fd_sc_hd__clkbuf_4
 cbuf clk_buf 0 20f
 
+.include kit_tc.spice
+
 .control
 set num_threads=1
 save v(CLK) v(VDD) i(vdd)

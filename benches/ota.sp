@@ -2,6 +2,7 @@ regulator OTA loop gain as a follower, Tian probe
 
 * SUPPLY AND LOGIC
 vdd vdd 0 {vdd}
+vgm_supply vdd_gm 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 1k
 vtest test_source 0 0
@@ -10,23 +11,13 @@ vatest atest_source 0 0
 ratest atest_source atest 10k
 
 * BIAS AND STEAL NODE
-* Bench currents stand in for the bias mirror outputs. The steal drain goes
-* into a copy of the gm block's input diode.
-ibr_source vdd ibr_feed 8u
-ribr ibr_feed ibr 10k
-ibc_source vdd ibc_feed 8u
-ribc ibc_feed ibc 10k
+* The real bias feeds the regulator and the gm block's input diode. The
+* sources in series read the current delivered at IBC and the core's share.
+xbias vdd 0 en ibc_bias ibr bias
+vibc ibc_bias ibc 0
 vdiode ibc diode 0
-xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgm vdd_gm 0 en diode core_in core_out gm
 cw_ibc ibc 0 5f
-
-* DETECTOR AT THE REFERENCE LEVEL
-* The peak follower's gate is held at the nominal VREF, so both OTA inputs sit
-* at the reference follower's output as they do in regulation.
-vxin xin_source 0 0.55
-rxin xin_source xin 1k
-vpeak peak_source 0 1.2
-rpeak peak_source xreg.gpk 10k
 
 * FOLLOWER LOOP
 * The OTA output returns to its inverting input through a unity buffer, a
@@ -37,61 +28,102 @@ ebuffer shifted level probe 0 1
 vshift level 0 0.4
 rref shifted vref 10k
 
+* DETECTOR DRIVE
+vxin xin_source 0 0.55
+rxin xin_source xin 1k
+vpeak peak_source 0 1.2
+rpeak peak_source xreg.gpk 10k
+
 xreg vdd 0 en vref xin ibr ibc test atest regulator
 
-* The divider's poly resistors can settle on a false solution without a hint.
+* The divider's poly resistors and the constant-gm loop can settle on a
+* false solution without a hint.
 .nodeset v(xreg.vtap)=0.8 v(xreg.vmid)=0.4 v(xreg.dtop)=1.2 v(vref)=1.2
+.nodeset v(xbias.NG)=0.72 v(xbias.PG)=0.60 v(core_in)=0.7 v(core_out)=0.7
+
+.include ../spice/core.spice
+.include kit_tc.spice
 
 .control
 set num_threads=1
-let core_share = 1.3u
 
 * REGULATION POINT
-* Find the shift at which the steal device leaves the core its share of I_B.
-dc vshift 0.1 0.8 0.005
-let shift_reg = -1
-meas dc shift_reg when i(vdiode)=$&core_share
-set shift = "$&shift_reg"
-set found = 0
-if shift_reg > 0
-  set found = 1
+* The sweep finds the OTA output at which the steal device leaves the core
+* its share of I_B (1.3 uA, 130 uA in the core). The peak gate and the shift
+* are then set so that the VREF source reads 1.2 V at that output, which puts
+* both OTA inputs at their regulation level. The sweep starts from the rested
+* loop, where the operating point converges.
+* Gmin stepping overflows the res_xhigh_po voltage term at -40 C, so the
+* cold runs step the sources instead. Warm runs keep gmin stepping, because
+* source stepping lands their sweep on a false solution.
+if $temp < 0
+  option gminsteps=0
 end
+let share = 1.3u
+let shift_found = -1
+let reference_found = -1
+let output_found = -1
+dc vshift 1.2 0.1 -0.005
+meas dc shift_found when i(vdiode)=$&share
+meas dc reference_found find v(shifted) when i(vdiode)=$&share
+meas dc output_found find v(xreg.vota) when i(vdiode)=$&share
+let peak_level = 2.4 - reference_found
+let shift_level = 1.2 - output_found
+alter vpeak dc = $&peak_level
+alter vshift dc = $&shift_level
+op
+let share_error = abs(i(vdiode) - share) / share
+let reference_error = abs(v(shifted) - 1.2)
+set regulated_text = 0
+if shift_found > 0
+  if share_error < 0.05
+    if reference_error < 0.01
+      set regulated_text = 1
+    end
+  end
+end
+let tail_vds = v(vdd) - v(xreg.tail)
+let tail_vdsat = abs(@m.xreg.xm17.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin = tail_vds - tail_vdsat
+set tail_margin_text = "$&tail_margin"
+echo "regulation: VREF $&v(shifted) V, inputs $&v(xreg.vrf) V, OTA output $&v(xreg.vota) V, core share $&i(vdiode) A of $&i(vibc) A, tail $&tail_vds V, vdsat $&tail_vdsat V"
 
 * LOOP GAIN
-if $found > 0
-  alter vshift dc = $shift
-  op
-  let steal_ua = 1e6 * (@m.xreg.xm50.msky130_fd_pr__nfet_01v8[id])
-  echo "regulation: shift $shift V, OTA output $&v(xreg.vota) V, inputs $&v(xreg.vrf) V, steal $&steal_ua uA"
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 20 1 100meg
+let vprobe_node = v(probe)
+let iprobe_run = i(vprobe)
+set voltage_plot = "$curplot"
 
-  alter vprobe acmag = 1
-  alter iprobe acmag = 0
-  ac dec 20 1 100meg
-  let vprobe_node = v(probe)
-  let iprobe_run = i(vprobe)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 1 100meg
+let vcurrent_node = v(probe)
+let icurrent_run = i(vprobe)
 
-  alter vprobe acmag = 0
-  alter iprobe acmag = 1
-  ac dec 20 1 100meg
-  let vcurrent_node = v(probe)
-  let icurrent_run = i(vprobe)
+let num = 2 * ({$voltage_plot}.iprobe_run * vcurrent_node - {$voltage_plot}.vprobe_node * icurrent_run) + {$voltage_plot}.vprobe_node + icurrent_run
+let tloop = -1 / (1 - 1 / num)
+let tdb = db(tloop)
+let tph = 180 / pi * cph(tloop)
 
-  let num = 2 * (ac1.iprobe_run * vcurrent_node - ac1.vprobe_node * icurrent_run) + ac1.vprobe_node + icurrent_run
-  let tloop = -1 / (1 - 1 / num)
-  let tdb = db(tloop)
-  let tph = 180 / pi * cph(tloop)
-
-  let ugf_hz = -1
-  let tph_ugf = 1000
-  meas ac ugf_hz when tdb=0 fall=1
-  if ugf_hz > 0
-    meas ac tph_ugf find tph at=$&ugf_hz
-  end
-  let dc_gain_db = tdb[0]
+* FIGURES
+* Print nothing unless the regulation point was reached and the gain crosses 0 dB.
+let ugf_hz = -1
+let tph_ugf = 1000
+meas ac ugf_hz when tdb=0 fall=1
+if ugf_hz > 0
+  meas ac tph_ugf find tph at=$&ugf_hz
+end
+let dc_gain_db = tdb[0]
+if $regulated_text = 0
+  echo "no regulation point: the core share or VREF was not reached"
+else
   if ugf_hz > 0
     if tph_ugf < 999
       let pm_deg = 180 + tph_ugf
       print pm_deg ugf_hz dc_gain_db
+      echo "tail_margin_v = $tail_margin_text"
     end
   end
 end

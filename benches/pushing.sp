@@ -3,6 +3,12 @@ dectrimxtal pushing: pulling at mid code over 1.62 to 1.98 V, each at its steady
 .control
 let case_code = vector(3) * 0 + 128
 let case_vdd = 1.62 + vector(3) * 0.18
+
+* Gmin stepping overflows the res_xhigh_po voltage term at -40 C, so the
+* cold run steps the sources instead.
+if $temp < 0
+  option gminsteps=0
+end
 .endc
 
 .include ../spice/dectrimxtal.spice

@@ -1,9 +1,5 @@
 * dectrimxtal core: constant-gm bias and transconductor
 
-* ngspice drops the res_xhigh_po temperature coefficient. Benches that must
-* see the real bias resistor set this scale from the kit's coefficient.
-.param bias_r_scale = 1
-
 .subckt core VDD VSS EN XIN XOUT IBC IBR
 xbias VDD VSS EN IBC IBR bias
 xgm VDD VSS EN IBC XIN XOUT gm

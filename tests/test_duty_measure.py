@@ -20,6 +20,7 @@ def run_duty(tmp_path, threshold, high=1.0):
     """The committed duty deck with the stand-in squarer in place of the cell and the standard cells."""
     text = (ROOT / "benches" / "duty.sp").read_text()
     text = re.sub(r"^\.include \$PDK_ROOT\S*\n", f".include {STANDIN}\n", text, flags=re.M)
+    text = text.replace(".include kit_tc.spice\n", "")
     title, rest = text.split("\n", 1)
     deck = f"{title}\n.param vdd=1.8 standin_threshold={threshold} standin_high={high}\n{rest}"
     path = tmp_path / "duty.sp"

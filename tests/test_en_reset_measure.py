@@ -1,0 +1,60 @@
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+STANDIN = ROOT / "tests" / "cases" / "steal_standin.spice"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+TAU = 100e-9
+
+
+def expected_recovery(rest):
+    """Time after EN rises until the stand-in's diode current stays within 10% of its start-up value.
+
+    The bias current follows EN through a 100 ns RC that was low for 1 us, and
+    the steal device keeps its rest share, so the diode carries
+    I_B (f - rest) against I_B (1 - rest) at start-up.
+    """
+    start = math.exp(-1e-6 / TAU)
+    target = rest + 0.9 * (1 - rest)
+    return TAU * math.log((1 - start) / (1 - target))
+
+
+def run_en_reset(tmp_path, rest=0.0, clamp=0.99, release=1):
+    """The committed en_reset deck with ideal stand-ins for bias, gm and regulator."""
+    text = (BENCHES / "en_reset.sp").read_text()
+    text = re.sub(r"^\.include kit_tc\.spice\n", "", text, flags=re.M)
+    text = re.sub(r"^\.include \.\./spice/core\.spice\n", "", text, flags=re.M)
+    text = text.replace(".include xtal.spice", f".include {BENCHES / 'xtal.spice'}")
+    title, rest_of_deck = text.split("\n", 1)
+    params = f".param vdd=1.8 standin_ib=5u standin_rest={rest} standin_clamp={clamp} standin_release={release}"
+    path = tmp_path / "en_reset.sp"
+    path.write_text(f"{title}\n{params}\n.include {STANDIN}\n{rest_of_deck}")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return figures, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("rest", [0.0, 0.5])
+def test_recovery_from_the_rising_edge(tmp_path, rest):
+    figures, log = run_en_reset(tmp_path, rest=rest)
+    assert figures["recover_us"] == pytest.approx(1e6 * expected_recovery(rest), abs=0.005), log
+
+
+def test_no_figure_when_the_steal_never_lets_go(tmp_path):
+    figures, log = run_en_reset(tmp_path, release=0)
+    assert "recover_us" not in figures
+    assert "did not return" in log
+
+
+def test_no_figure_when_the_loop_was_never_clamped(tmp_path):
+    figures, log = run_en_reset(tmp_path, clamp=0.0)
+    assert "recover_us" not in figures
+    assert "did not return" in log

@@ -1,0 +1,80 @@
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+STANDIN = ROOT / "tests" / "cases" / "ota_standin.spice"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+# KNOWN ANSWER
+def phase_margin(gain, pole2):
+    """Phase margin in degrees of gain / ((1 + s/p1) (1 + s/p2)), p1 at 10 kHz."""
+    def magnitude(f):
+        return gain / math.sqrt((1 + (f / 10e3) ** 2) * (1 + (f / pole2) ** 2))
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / 10e3) + math.atan(low / pole2)), low
+
+
+# DECK
+def run_ota(tmp_path, gain=100, pole2=1e6, steal=10e-6, ib=5e-6):
+    """The committed ota deck with ideal stand-ins for bias, gm and regulator."""
+    text = (BENCHES / "ota.sp").read_text()
+    text = re.sub(r"^\.include kit_tc\.spice\n", "", text, flags=re.M)
+    text = re.sub(r"^\.include \.\./spice/core\.spice\n", "", text, flags=re.M)
+    title, rest = text.split("\n", 1)
+    params = f".param vdd=1.8 standin_gain={gain} standin_pole2={pole2} standin_steal={steal} standin_ib={ib}"
+    path = tmp_path / "ota.sp"
+    path.write_text(f"{title}\n{params}\n.include {STANDIN}\n{rest}")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return figures, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("pole2", [1e6, 150e3])
+def test_phase_margin_of_a_known_loop(tmp_path, pole2):
+    figures, log = run_ota(tmp_path, pole2=pole2)
+    expected, crossing = phase_margin(100, pole2)
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.5), log
+    assert figures["ugf_hz"] == pytest.approx(crossing, rel=0.02), log
+
+
+def test_dc_gain_of_a_known_loop(tmp_path):
+    figures, log = run_ota(tmp_path)
+    assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(100), abs=0.1), log
+
+
+def test_tail_margin_is_vds_less_vdsat(tmp_path):
+    figures, log = run_ota(tmp_path)
+    assert figures["tail_margin_v"] == pytest.approx(0.2, abs=0.002), log
+
+
+def test_regulation_point_gives_the_core_its_share(tmp_path):
+    _, log = run_ota(tmp_path)
+    share = float(re.search(r"core share (\S+) A of", log).group(1))
+    reference = float(re.search(r"regulation: VREF (\S+) V", log).group(1))
+    assert share == pytest.approx(1.3e-6, rel=0.01), log
+    assert reference == pytest.approx(1.2, abs=0.002), log
+
+
+def test_no_figure_when_the_steal_never_leaves_the_share(tmp_path):
+    figures, _ = run_ota(tmp_path, steal=1e-7)
+    assert "pm_deg" not in figures and "tail_margin_v" not in figures
+
+
+def test_no_figure_when_the_gain_never_reaches_0_db(tmp_path):
+    figures, _ = run_ota(tmp_path, gain=0.5)
+    assert "pm_deg" not in figures and "tail_margin_v" not in figures

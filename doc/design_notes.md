@@ -10,7 +10,12 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **A 2.0 um finger sat on a bin edge.** Fix: the unit device is 2.5 um by 0.5 um.
 - **pfet at L = 40 had no model, and L = 20 stopped a hand-built ss_cold deck ("Pclm not positive").** Cause: the pfet bins end near 20 um. Fix: the start-up pull-up is L = 15.
 - **Rn at ss_cold was 453 ohm with the first resistor.** Cause: the start-up gm falls about 20% from tt to ss_cold, because gm R of the bias is not flat over corners. Fix: the resistor segments went from 2.05 to 1.9 um, giving 481 ohm before the temperature coefficient was applied (`signoff sim signoff/dectrimxtal.toml negres --corner ss_cold`).
-- **Rn without the resistor's temperature coefficient passes designs that miss 400 ohm.** Cause: ngspice keeps res_xhigh_po at its 25 C value. Fix: the bias resistor's length carries `bias_r_scale`, and negres sets it from the kit's body coefficient at the run's temperature and sheet resistance (1.18 at ss_cold, 0.80 at ff_hot). ss_cold then reads 425 ohm instead of 481 (`make check`).
+- **Rn without the resistor's temperature coefficient passes designs that miss 400 ohm.** Cause: ngspice keeps res_xhigh_po at its 25 C value. First fix: the bias resistor's length carried `bias_r_scale`, which negres set from the kit's body coefficient. That fix did not survive extraction, because a drawn resistor has a fixed length, and it left every other res_xhigh_po at 25 C. See the next note for the fix now in place.
+
+## Resistor temperature coefficient
+
+- **ngspice drops the coefficient of every res_xhigh_po, not only the bias resistor's.** Cause: the kit writes the resistor body as `r = {...}` with a voltage term, which ngspice turns into a behavioural current source with `reciproctc=1` and no tc1 or tc2. The `.model resbody` card that holds them is left unused. A project `.param` of the sheet resistance loses to the kit's earlier definition, alterparam does not find it, and a shadow subcircuit loses to the kit's first definition. Fix: `benches/kit_tc.spice`, included by every bench before its own control block, writes `listing expand`, reads each body's model card back with `benches/kit_tc.py`, and sets tc1, tc2 and a dtemp of 2 C (the card's tnom is 25 C, the circuit's 27 C) on every body source with `alter`. It works by name pattern, so the renumbered extracted netlist gets the same treatment. Each run prints `res_tc_scale` (1.1817 at ss_cold, 0.795 at ff_hot), and `restc` holds a schematic and a drawn resistor to the kit's coefficient within 1% at -40, 27 and 125 C at every corner. Without the include, `restc` reads 25.8% off at ff_hot and 125 C.
+- **A `reset` after the coefficients are set drops them.** Fix: benches set them once and use `alter` for their own changes, never `reset`.
 
 ## Regulator
 
