@@ -1,6 +1,4 @@
-# Generates doc/layout_gm.png and doc/layout_bias.png, one picture of each drawn core cell.
-# From the repository root, after layout/core.tcl has written build/layout:
-#   klayout -zz -r doc/layout_png.py
+# Run from the repository root after make drawn: klayout -zz -r doc/layout_png.py
 import os
 import subprocess
 

@@ -1,21 +1,22 @@
-# DEVICE SIZES (um), one line per device group, as in xschem/gm.sch and xschem/bias.sch
+# DEVICE SIZES (um), one line per device group
 # gm
-set gm_core {w 2.5  l 0.5  n 100 rows 2} ;# XM1 core nfet: n fingers in rows diffusions (n/rows even), one dummy finger at each end of each
-set gm_load {w 6    l 0.5  n 50}    ;# XM5 pfet load: n fingers in two diffusions either side of XM4, a dummy at each outer end
-set gm_pd   {w 6    l 0.5  n 1}     ;# XM4 pfet diode PD: n fingers, at the centre of the load
-set gm_en   {w 0.42 l 0.15 n 1}     ;# XM6 EN pull-up on PD
-set gm_ibc  {w 1    l 4    n 1}     ;# XM2 IBC input diode: n units at the centre of the mirror row
-set gm_mir  {w 1    l 4    n 2}     ;# XM3, XM7 mirror into PD: n units either side of the input
-set gm_rfb  {w 0.35 l 70   n 4 fold 2} ;# XR1..XR4 feedback res_xhigh_po: n segments in series XOUT to XIN, each drawn as fold equal pieces
+set gm_core {w 2.5  l 0.5  n 120 rows 2} ;# XM1 core nfet, n/rows fingers a row with dummy ends
+set gm_load {w 16   l 2    n 60  rows 2} ;# XM5 pfet load, n/rows fingers a row either side of XM4
+set gm_pd   {w 16   l 2    n 2}          ;# XM4 PD diode, n/rows fingers at each load row's centre
+set gm_en   {w 0.42 l 0.15 n 1}          ;# XM6 EN pull-up on PD
+set gm_nb   {w 8    l 8    n 1}          ;# XM2 NB input diode
+set gm_mir  {w 8    l 8    n 4}          ;# XM3 mirror into PD, n/2 units either side of XM2
+set gm_lift {w 0.69 l 6.3  n 2 fold 1}   ;# XR5 XR6 in series IBC to LIFT to NB
+set gm_rfb  {w 0.35 l 70   n 4 fold 2}   ;# XR1 to XR4 in series XOUT to XIN
 # bias
-set b_pair  {w 2.5  l 0.5  nf 1 k 4} ;# XM1 (one unit) and XM2, XM15-17 (k units, k even), common centroid; a unit has nf fingers
-set b_pmir  {w 8    l 1    split 2}  ;# XM3 XM4 XM5 XM6 pfet mirror: each device in split units of w/split, interdigitated
-set b_res   {w 2.85 l 2.71 n 4 fold 1} ;# XR1..XR4 res_xhigh_po in series NS to VSS (schematic W 2 L 1.9: 0.95 square each)
-set b_su    {w 1    l 0.5}           ;# XM8 start-up sense, XM9 start-up injector
-set b_sup   {w 0.42 l 15}            ;# XM7 start-up pull-up
-set b_swn   {w 0.42 l 0.15}          ;# XM10 XM11 XM14 EN nfets
-set b_swp   {w 0.42 l 0.15}          ;# XM12 EN pfet on PG
-set b_invp  {w 0.84 l 0.15}          ;# XM13 EN inverter pfet
+set b_pair  {w 2.5  l 0.5  nf 1 a 6 k 4} ;# a groups of k/2 XM2, one XM1, k/2 XM2
+set b_pmir  {w 30   l 6    m 6 rows 2}   ;# XM3 XM4 (m units each), XM5 XM6 (one each), a unit split over rows
+set b_res   {w 2.85 l 11.14 n 6}         ;# XR1 to XR6 in parallel NS to VSS
+set b_su    {w 1    l 0.5}               ;# XM8 start-up sense, XM9 injector
+set b_sup   {w 0.42 l 15}                ;# XM7 start-up pull-up
+set b_swn   {w 0.42 l 0.15}              ;# XM10 XM11 XM14
+set b_swp   {w 0.42 l 0.15}              ;# XM12
+set b_invp  {w 0.84 l 0.15}              ;# XM13 EN inverter pfet
 
 # DRAWING RULES OF THIS SCRIPT (um)
 set ugap 0.5      ;# diffusion to diffusion between units of a row
@@ -160,8 +161,9 @@ proc l_row {ytop name units gtracks sdtracks kind rail} {
 }
 
 # RESISTOR: n equal segments side by side (turned to run in x) inside the generator's guard ring,
-# in series from net first (right end of the top segment) to net last. Returns the ring's bottom.
-proc l_resistor {ytop name dev w l n first last rail} {
+# joined in series from net first (right end of the top segment) to net last, or in parallel
+# with first on the right ends and last on the left ends. Returns the ring's bottom.
+proc l_resistor {ytop name dev w l n join first last rail} {
     set pitch [expr {$w + 0.48}]
     set hl [expr {($l - 0.16) / 2.}]
     lassign [l_place $dev $name [list w $w l $l nx $n guard 1] 0 0 1] X bw bh
@@ -177,18 +179,24 @@ proc l_resistor {ytop name dev w l n first last rail} {
     # segment i lies at y = Y - c_i, c_i = (i - (n-1)/2) pitch; its terminals at x = X -+ tc
     set tc [expr {$hl + 1.05}]
     set hm 0.1
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set ya [expr {$Y - ($i - ($n-1)/2.) * $pitch}]
-        set yb [expr {$ya - $pitch}]
-        set xt [expr {$i % 2 ? $X + $tc : $X - $tc}]
-        l_rect m1 [expr {$xt-0.75}] [expr {$yb-$hm}] [expr {$xt+0.75}] [expr {$ya+$hm}]
-    }
     set ya [expr {$Y + ($n-1)/2. * $pitch}]
+    set yz [expr {$Y - ($n-1)/2. * $pitch}]
+    if {$join eq "parallel"} {
+        foreach xt [list [expr {$X - $tc}] [expr {$X + $tc}]] {
+            l_rect m1 [expr {$xt-0.75}] [expr {$yz-$hm}] [expr {$xt+0.75}] [expr {$ya+$hm}]
+        }
+        set xz [expr {$X - $tc}]
+    } else {
+        for {set i 0} {$i < $n - 1} {incr i} {
+            set yt [expr {$Y - ($i - ($n-1)/2.) * $pitch}]
+            set xt [expr {$i % 2 ? $X + $tc : $X - $tc}]
+            l_rect m1 [expr {$xt-0.75}] [expr {$yt-$pitch-$hm}] [expr {$xt+0.75}] [expr {$yt+$hm}]
+        }
+        set xz [expr {($n-1) % 2 ? $X + $tc : $X - $tc}]
+    }
     l_sq m1 [expr {$X + $tc}] $ya 0.8 0.32
     l_via1 [expr {$X + $tc}] $ya
     l_track $first $ya [expr {$X + $tc}] 0.4
-    set yz [expr {$Y - ($n-1)/2. * $pitch}]
-    set xz [expr {($n-1) % 2 ? $X + $tc : $X - $tc}]
     l_sq m1 $xz $yz 0.8 0.32
     l_via1 $xz $yz
     l_track $last $yz $xz 0.4
@@ -244,23 +252,29 @@ set pfet sky130_fd_pr__pfet_01v8
 # GM
 load gm
 set tracks {}
+set y 0
+dict with gm_en {set pullup [l_unit $pfet $w $l $n PD EN VDD]}
 dict with gm_load {
-    set nl [expr {$n / 2}]
-    set units [list [l_half l $pfet $w $l $nl XOUT PD VDD]]
-    lappend units [l_unit $pfet [dict get $gm_pd w] [dict get $gm_pd l] [dict get $gm_pd n] PD PD VDD]
-    lappend units [l_half r $pfet $w $l [expr {$n - $nl}] XOUT PD VDD]
+    if {$n % (2 * $rows)} {error "gm_load: n = $n must split evenly over two halves of $rows rows"}
+    set half [expr {$n / $rows / 2}]
+    set pn [expr {[dict get $gm_pd n] / $rows}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set units [list [l_half l $pfet $w $l $half XOUT PD VDD]]
+        lappend units [l_unit $pfet [dict get $gm_pd w] [dict get $gm_pd l] $pn PD PD VDD]
+        lappend units [l_half r $pfet $w $l $half XOUT PD VDD]
+        if {$r == 0} {lappend units $pullup}
+        set y [l_row [expr {$r ? $y - $rowgap : 0}] load$r $units {{PD 0.4} {VDD 0.4} {EN 0.4}} {{XOUT 1.0} {VDD 1.0} {PD 0.4}} p VDD]
+    }
 }
-dict with gm_en {lappend units [l_unit $pfet $w $l $n PD EN VDD]}
-set y [l_row 0 load $units {{PD 0.4} {VDD 0.4} {EN 0.4}} {{XOUT 1.0} {VDD 1.0} {PD 0.4}} p VDD]
 
 set units [list]
 set mw [dict get $gm_mir w]; set ml [dict get $gm_mir l]; set mn [dict get $gm_mir n]
 lappend units [l_dummy $nfet $mw $ml 1 VSS]
-for {set i 0} {$i < $mn / 2} {incr i} {lappend units [l_unit $nfet $mw $ml 1 PD IBC VSS]}
-dict with gm_ibc {for {set i 0} {$i < $n} {incr i} {lappend units [l_unit $nfet $w $l 1 IBC IBC VSS]}}
-for {set i [expr {$mn / 2}]} {$i < $mn} {incr i} {lappend units [l_unit $nfet $mw $ml 1 PD IBC VSS]}
+for {set i 0} {$i < $mn / 2} {incr i} {lappend units [l_unit $nfet $mw $ml 1 PD NB VSS]}
+dict with gm_nb {for {set i 0} {$i < $n} {incr i} {lappend units [l_unit $nfet $w $l 1 NB NB VSS]}}
+for {set i [expr {$mn / 2}]} {$i < $mn} {incr i} {lappend units [l_unit $nfet $mw $ml 1 PD NB VSS]}
 lappend units [l_dummy $nfet $mw $ml 1 VSS]
-set y [l_row [expr {$y - $rowgap}] mir $units {{IBC 0.4} {VSS 0.4}} {{VSS 0.4} {PD 0.4} {IBC 0.4}} n VSS]
+set y [l_row [expr {$y - $rowgap}] mir $units {{NB 0.4} {VSS 0.4}} {{VSS 0.4} {PD 0.4} {NB 0.4}} n VSS]
 
 dict with gm_core {
     if {$n % $rows} {error "gm_core: n = $n is not a multiple of rows = $rows"}
@@ -270,28 +284,40 @@ dict with gm_core {
     }
 }
 
-dict with gm_rfb {
-    set dev sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]]
-    set y [l_resistor [expr {$y - $rowgap}] rfb $dev $w [expr {double($l) / $fold}] [expr {$n * $fold}] XOUT XIN VSS]
+proc l_xhigh {w} {return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]]}
+dict with gm_lift {
+    set y [l_resistor [expr {$y - $rowgap}] lift [l_xhigh $w] $w [expr {double($l) / $fold}] [expr {$n * $fold}] series IBC NB VSS]
 }
-l_finish {VDD VSS EN IBC XIN XOUT} {PD} {VDD 1.2 VSS 1.2 XOUT 1.2} 0.6
+dict with gm_rfb {
+    set y [l_resistor [expr {$y - $rowgap}] rfb [l_xhigh $w] $w [expr {double($l) / $fold}] [expr {$n * $fold}] series XOUT XIN VSS]
+}
+l_finish {VDD VSS EN IBC XIN XOUT} {PD NB} {VDD 1.2 VSS 1.2 XOUT 1.2} 0.6
 
 # BIAS
 load bias
 set tracks {}
+
+# Interdigitated pfet mirror
+# A 30 um finger puts its middle more than 15 um from the ring's n-tap (LU.3), so every unit
+# is split into rows pieces of w/rows, one a row, and odd rows run in the reverse order.
 dict with b_pmir {
-    set uw [expr {double($w) / $split}]
-    set order {XM5 XM3 XM4 XM6}
+    if {$m % 2} {error "b_pmir: m = $m must be even"}
     set drain {XM3 PG XM4 NG XM5 IBC XM6 IBR}
-    set units [list [l_dummy $pfet $uw $l 1 VDD]]
-    for {set i 0} {$i < $split} {incr i} {
-        foreach d [expr {$i % 2 ? [lreverse $order] : $order}] {
+    set order {}
+    for {set i 0} {$i < $m / 2} {incr i} {lappend order XM3 XM4}
+    lappend order XM5 XM6
+    for {set i 0} {$i < $m / 2} {incr i} {lappend order XM4 XM3}
+    set uw [expr {double($w) / $rows}]
+    set y 0
+    for {set r 0} {$r < $rows} {incr r} {
+        set units [list [l_dummy $pfet $uw $l 1 VDD]]
+        foreach d [expr {$r % 2 ? [lreverse $order] : $order}] {
             lappend units [l_unit $pfet $uw $l 1 [dict get $drain $d] PG VDD]
         }
+        lappend units [l_dummy $pfet $uw $l 1 VDD]
+        set y [l_row [expr {$r ? $y - $rowgap : 0}] pmir$r $units {{PG 0.4} {VDD 0.4}} {{VDD 0.4} {PG 0.4} {NG 0.4} {IBC 0.4} {IBR 0.4}} p VDD]
     }
-    lappend units [l_dummy $pfet $uw $l 1 VDD]
 }
-set y [l_row 0 pmir $units {{PG 0.4} {VDD 0.4}} {{VDD 0.4} {PG 0.4} {NG 0.4} {IBC 0.4} {IBR 0.4}} p VDD]
 
 set units [list]
 dict with b_swp {lappend units [l_unit $pfet $w $l 1 PG EN VDD]}
@@ -299,13 +325,15 @@ dict with b_invp {lappend units [l_unit $pfet $w $l 1 ENB EN VDD]}
 dict with b_sup {lappend units [l_unit $pfet $w $l 1 SU ENB VDD]}
 set y [l_row [expr {$y - $rowgap}] pen $units {{EN 0.4} {ENB 0.4}} {{VDD 0.4} {PG 0.4} {ENB 0.4} {SU 0.4}} p VDD]
 
+# Common-centroid pair
 dict with b_pair {
     if {$k % 2} {error "b_pair: k = $k must be even for the common-centroid row"}
     set B [l_unit $nfet $w $l $nf PG NG NS]
+    set A [l_unit $nfet $w $l $nf NG NG VSS]
     set units [list [l_dummy $nfet $w $l $nf VSS]]
-    for {set i 0} {$i < $k / 2} {incr i} {lappend units $B}
-    lappend units [l_unit $nfet $w $l $nf NG NG VSS]
-    for {set i 0} {$i < $k / 2} {incr i} {lappend units $B}
+    for {set g 0} {$g < $a} {incr g} {
+        lappend units {*}[lrepeat [expr {$k / 2}] $B] $A {*}[lrepeat [expr {$k / 2}] $B]
+    }
     lappend units [l_dummy $nfet $w $l $nf VSS]
 }
 set y [l_row [expr {$y - $rowgap}] pair $units {{NG 0.4} {VSS 0.4}} {{VSS 0.4} {NS 0.4} {NG 0.4} {PG 0.4}} n VSS]
@@ -323,8 +351,7 @@ dict with b_swn {
 set y [l_row [expr {$y - $rowgap}] nen $units {{NG 0.4} {SU 0.4} {ENB 0.4} {EN 0.4}} {{VSS 0.4} {SU 0.4} {NG 0.4} {ENB 0.4} {VDD 0.4}} n VSS]
 
 dict with b_res {
-    set dev sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]]
-    set y [l_resistor [expr {$y - $rowgap}] rb $dev $w [expr {double($l) / $fold}] [expr {$n * $fold}] NS VSS VSS]
+    set y [l_resistor [expr {$y - $rowgap}] rb [l_xhigh $w] $w $l $n parallel NS VSS VSS]
 }
 l_finish {VDD VSS EN IBC IBR} {NG PG NS SU ENB} {} 0.6
 
