@@ -18,7 +18,7 @@ xfixed_in XIN 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5
 xbits_in XIN 0 sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 m=255
 xfixed_out XOUT 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5
 xbits_out XOUT 0 sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 m=255
-xibr_load IBR IBR 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xibr_load IBR IBR 0 0 sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=31
 
 * PROBES
 * The forcing resistors are open for the impedance and closed, at the

@@ -97,3 +97,138 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - serious
      - A configuration of kind analog for the drawn core is to run these rows on the extracted netlist with schematic arrays, under the same limits.
      - Not built yet: the core layout and its configuration stand in ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+Each case below was run or read on the first cut. The runs named in the last column are those of this revision; "extracted" means the drawn bias and gm with schematic regulator, squarer and arrays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - ``negres`` at ss_cold with 16 seeds gave 316 to 489 ohm (sigma 43 ohm, 7 seeds under 400). The pair was 1 and 4 units of 2.5/0.5 um with about 40 mV across R, followed by four mirror stages.
+     - serious
+     - The pair is 6 and 24 units at the same current density (K = 4), the pfet mirror units are 30/6 um ratioed 6:1 to the outputs, the gm mirror is 8/8 um units and the load mirror 16/2 um units, each about 0.6% by area. No stage could be dropped, because the steal sink at IBC needs a pfet source, an nfet diode and a pfet diode into the load. The bias now draws about 114 uA at tt instead of 33 uA.
+     - ``negres`` on the extracted core, rows ``negres`` and ``negres_mismatch`` at every corner: 520 ohm at ss_cold, worst of 16 seeds 505 ohm, sigma about 2.2% (schematic: 531, 511 and 2.2%). The change went to one reviewer who had only the specification and the plan; see the review of the bias change below.
+   * - C2
+     - The bias resistor was res_xhigh_po W = 2 um, which the kit cannot draw.
+     - serious
+     - Every res_xhigh_po uses a kit width through its width-named symbol: the bias resistor is six 2.85 by 11.14 um segments in parallel.
+     - ``make layout`` (``signoff run signoff/core.toml``): DRC and LVS pass for bias and gm, resistor lengths extracted exactly.
+   * - C3
+     - The coefficient lived in the bias schematic's L, which an extracted netlist does not carry, and no other res_xhigh_po was corrected. Two routes failed (alterparam on the kit's sheet parameter, a deck's own .param); a shadow subcircuit also loses to the kit's first definition.
+     - serious
+     - ``benches/kit_tc.spice``, included by every bench, reads each body's model card back from ``listing expand`` and sets its tc1, tc2 and dtemp with ``alter``, on schematic and extracted netlists alike. Each run prints ``res_tc_scale``.
+     - ``restc`` bench, row ``resistor_tc``: a schematic and a drawn (gm feedback) res_xhigh_po at -40, 27 and 125 C at every corner, within 1% of the kit's coefficient (worst 0.007%). Without the include it reads 25.8% at 125 C. ``tests/test_kit_tc.py`` covers the listing parser.
+   * - C4
+     - The five schematics were grids of symbols with a label on every pin.
+     - serious
+     - All five are drawn with wires, supplies at top and bottom, and a sizing note beside each device group; each has a symbol, and the macro has one. netgen of the redrawn bias and gm against a grid netlist of the same sizes matched uniquely. Against the first cut, squarer matches uniquely, and bias, gm, regulator and capbank differ on purpose (C1, C8, C9, C10, C11). The regulator and capbank were resized and redrawn together, and no netgen run of the redraw alone is recorded for them.
+     - ``make netlist``; netgen runs outside CI.
+   * - C5
+     - Multi-finger devices carried 7 to 16% more or less current per finger than one finger; an nf = 100 core carried 16.6% more than 100 units.
+     - moderate
+     - Every matched device is single-finger units with the kit's mult, whose mismatch term scales as 1/sqrt(w l mult); Magic extracts one device per finger.
+     - ``core_negres`` on the extracted core against the schematic: start-up gm 13.82 against 13.79 mS at tt, 9.95 against 9.93 at ss_cold, 19.69 against 19.63 at ff_hot (within 0.3%).
+   * - C6
+     - The lower clamp and the EN reset were run only in scratch decks.
+     - moderate
+     - Benches ``lower_clamp`` and ``en_reset`` with their own rows and known-answer tests.
+     - Rows ``rest_steal`` (16 seeds at every corner) and ``en_reset`` (at most 10 us, held like the bias start-up): 0.41 to 1.57 us.
+   * - C7
+     - The measurements inside bias_start, ota, negres, clamp and stress had no known-answer tests.
+     - moderate
+     - Each has a test on an ideal stand-in with a known answer, with failing cases.
+     - ``tests/test_bias_start_measure.py``, ``test_ota_measure.py``, ``test_negres_measure.py``, ``test_clamp_measure.py``, ``test_stress_measure.py``, ``test_lower_clamp_measure.py``, ``test_en_reset_measure.py``.
+   * - C8
+     - The OTA tail was out of saturation at ss_cold in regulation (vds 0.095 V, vdsat 0.194 V).
+     - serious
+     - An lvt pair of 4/2 um with wells at VDD.
+     - ``ota`` bench, row ``ota_tail_margin`` (at least 0.1 V): 0.41 V at ss_cold; ``ota_stability`` 83 to 105 degrees.
+   * - C9
+     - At rest the lower clamp left about 6% of I_B in the steal device.
+     - serious
+     - The rest point is a replica at 0.8% of I_B per unit, not a lower clamp, so no dead zone is added (see R3-4).
+     - ``lower_clamp``, row ``rest_steal`` at most 2%: 0.75 to 1.32% at tt over 16 seeds. The start-up record that must recheck the dead zone comes with the model.
+   * - C10
+     - Off nodes were only DC-restored and rested where the swing left them.
+     - moderate
+     - A weak L = 16 pull-down beside each trough clamp gives a two-sided DC path whose window is wider than the pin swing.
+     - ``stress`` (0.88 V at every corner) and ``osc`` supply current. The code-step record from above and below comes with the model.
+   * - C11
+     - Two regulator sinks carried 22 to 24% more than their comments said.
+     - minor
+     - Ratios that set a figure are repeated equal units; the follower ratio is 6.0 at every corner.
+     - Operating-point print of the sinks, run outside CI.
+   * - R3-1
+     - The mirror chain alone used the mismatch budget, and the nfet mirror had no room at ss_cold and 1.62 V.
+     - serious
+     - As C1. The nfet mirror has 0.18 V of margin at ss_cold and 1.62 V.
+     - ``negres_mismatch`` at every corner; ``benches/bias_chain.sp`` on the schematic (``signoff sim benches/records.toml bias_chain --schematic``), run outside CI.
+   * - R3-2
+     - More voltage across R multiplies the start-up current.
+     - serious
+     - K and the current density are kept; the pair is wider with I_B scaled. The ff_hot start-up current of the whole macro is 2.57 mA (core about 2.1 mA), against 1.66 mA before.
+     - ``clamp`` rows at every corner (0.21% at ff_hot), ``supply_current`` at tt, and the supply current printed by ``negres``.
+   * - R3-3
+     - Nothing showed that the coefficient reached the extracted netlist.
+     - serious
+     - As C3.
+     - ``restc``, row ``resistor_tc``.
+   * - R3-4
+     - A lower clamp low enough for no seed to steal adds dead zone and overshoot.
+     - serious
+     - As C9: a small replica rest current, counted in the Rn budget (``negres`` runs with it).
+     - ``rest_steal``, ``negres_mismatch``; the start-up record's peak XIN and drive come with the model.
+   * - R3-5
+     - A tight two-sided clamp on the off nodes burns power and loses tank energy.
+     - serious
+     - The upper path is a weak long pull-down, far from the swing.
+     - ``stress``, ``supply_current``; the code-step record comes with the model.
+
+Review of the bias change
+-------------------------
+
+The reworked bias and mirror chain (C1) went to one reviewer who had only the specification and the plan, with the change and its reported figures. The review was done by hand arithmetic, with no simulation. None of its findings fails a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The bias draws its full 114 uA in regulation, so the macro at tt adds up to 360 to 435 uA in steady oscillation, over the plan's 347 uA budget and its 0.30 mA target, though under the 0.6 mA row. K = 16 with 2 and 32 units would give similar matching at about 49 uA.
+     - moderate
+     - Not changed in this revision. The budget is restated from the osc bench; a lower-current pair needs Rn at ss_cold re-centred and is left open.
+     - ``osc`` row ``supply_current`` at tt. Open in ``signoff/pending`` as ``review_bias_current``.
+   * - B2
+     - At ff_hot and 1.62 V the lift puts IBC near 1.35 to 1.4 V, so the bias output and the 4 x 8/8 mirror leave saturation and the core runs 10 to 15% low (Rn still near 900 ohm).
+     - minor
+     - Not changed in this revision. The proposed fix (16/4 um mirror units, a lift near 25 kohm) moves the chain and is left open.
+     - ``make crossings`` (``ff_hot_low_supply``). Open in ``signoff/pending`` as ``review_bias_low_supply``.
+   * - B3
+     - From zero, XIN charges to its V_GS through the 2.7 Mohm feedback resistor at ss_cold, which takes 9.5 us with the pins alone and about 57 us at code 255, so the core's current is not at N I_B within 10 us.
+     - moderate
+     - The ``bias_startup`` row times I_B at the IBR output, which is the bias start-up the row names. The core's own settling after EN is not yet reported.
+     - ``bias_start``. Open in ``signoff/pending`` as ``review_xin_settling``.
+   * - B4
+     - At the same current density six times the units leave the voltage across R unchanged, so the pair's offset improves by only the square root of 6, and about 4.1% sigma(Rn) is expected rather than 2.2%. Sixteen seeds measure sigma within about 18%.
+     - minor
+     - The claim is corrected: the sizing meets the 4% target by area, and 16 seeds cannot tell 2.2% from 4% with certainty. Even at 4.1% the expected worst of 16 seeds is about 482 ohm, above 440. The extracted core carries one mismatch draw per drawn unit.
+     - ``negres_mismatch`` on the extracted core at every corner.
+   * - B5
+     - The ff_hot start-up current of the core is about 2.15 mA, 34% above the 1.6 mA for which the plan sized the pfet load, the steal device and the wiring, and the ff_hot envelope grows at about 32,000 per second, not 14,000.
+     - minor
+     - The steal device still takes the whole mirror current at ff_hot (0.21% left). Wiring for 2.6 mA and the overshoot and drive figures belong with the model and its start-up record.
+     - ``clamp`` at ff_hot; ``record_startup`` in ``signoff/pending``.

@@ -11,6 +11,13 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **pfet at L = 40 had no model, and L = 20 stopped a hand-built ss_cold deck ("Pclm not positive").** Cause: the pfet bins end near 20 um. Fix: the start-up pull-up is L = 15.
 - **Rn at ss_cold was 453 ohm with the first resistor.** Cause: the start-up gm falls about 20% from tt to ss_cold, because gm R of the bias is not flat over corners. Fix: the resistor segments went from 2.05 to 1.9 um, giving 481 ohm before the temperature coefficient was applied (`signoff sim signoff/dectrimxtal.toml negres --corner ss_cold`).
 - **Rn without the resistor's temperature coefficient passes designs that miss 400 ohm.** Cause: ngspice keeps res_xhigh_po at its 25 C value. First fix: the bias resistor's length carried `bias_r_scale`, which negres set from the kit's body coefficient. That fix did not survive extraction, because a drawn resistor has a fixed length, and it left every other res_xhigh_po at 25 C. See the next note for the fix now in place.
+- **The pair alone used the mismatch budget at ss_cold (7 of 16 seeds under 400 ohm).** Cause: one and four units of 2.5/0.5 um with only about 48 mV across R at -40 C; four units gave 4.1% sigma and the pair caused 3.4 of the 3.7% seen. Fix: 6 and 24 units at the same current density (K = 4 kept), the 30/6 um pfet mirror units ratioed 6:1 to the outputs so that I_B at IBC and IBR is unchanged. `signoff sim signoff/dectrimxtal.toml negres --corner ss_cold` reads 520 ohm on the extracted core, worst of 16 seeds 505 ohm.
+- **The nfet mirror in gm had no headroom.** Cause: the 1/4 um IBC diode near 1 V has a vdsat of 0.29 V, which left 0.11 V of margin at ss_cold and 1.62 V. Fix: 8/8 um mirror units with a 40 kohm lift between IBC and the diode, so IBC stays near 1 V for the steal device while the diode runs at low vdsat. The margin is 0.18 V (`benches/bias_chain.sp` on the schematic).
+- **Wide mirror diodes leaked at the upper clamp.** A total W/L of 8 in the gm input diode raised the ff_hot clamp residual to 1.4%, because it still conducts at the 0.34 V that the steal device leaves on IBC. Fix: one 8/8 diode, which gives 0.21% (`clamp` bench at ff_hot).
+- **m= on a res_xhigh_po instance was dropped when its parent cell was instantiated more than once.** The bias resistor read 8 kohm instead of 1.34 kohm in the three-core bias_start deck, and the bias settled at a fifth of its current. Fix: six separate resistor instances.
+- **The multi-finger core differed from its reference unit.** An nf = 100, W = 250 device carried 16.6% more current than 100 single-finger units, because ngspice bins by total width. Fix: single-finger units with the kit's mult, whose mismatch term scales as 1/sqrt(w l mult) (60 seeds: 1.93% sigma with mult = 16 against 1.88% for 16 instances). Magic extracts one device per finger, and the extracted core's start-up gm is within 0.3% of the schematic's at every corner (`core_negres`, extracted against schematic).
+- **bias_start took about five minutes a corner.** Cause: the crystal's motional arm rang at 16 MHz for the whole millisecond. Fix: the pins carry the crystal's shunt and pin capacitance only.
+- **The drawn bias failed latch-up rule LU.3.** Cause: the middle of a 30 um pfet finger lay more than 15 um from the ring's n-tap. Fix: each mirror unit is split over two rows of 15 um, the second reversed, which also makes the mirror common-centroid in two dimensions.
 
 ## Resistor temperature coefficient
 
@@ -26,6 +33,9 @@ Failures met while designing the first cut, each with its cause and the fix now 
 
 - **At ff_hot the steal device could not cut the core below 35 uA, so trim and pushing found Rn above 80 ohm at code 0 even at full steal.** Cause: the steal current flows through its 40 kohm degeneration, and its drain sat at the gm input diode's 0.46 V, so the steal current was limited to about V(IBC)/R, close to I_B. A 20 ohm crystal at code 0 needs about 13 uA of core current there. A stacked input diode fixed the headroom but starved the bias output at ss_cold (Rn fell from 424 to 268 ohm). Fix: the gm input diode and its mirror are L = 4, W = 1 (IBC near 1 V), and the degeneration is 27 kohm. The `clamp` bench now reads 0.03% of the start-up current left at ff_hot.
 - **With less degeneration the upper clamp leaked at regulation and the OTA's DC gain fell to 2 dB at ff_hot.** Cause: the clamp diode's knee came within about 100 mV of the regulation level. Fix: the upper-clamp replica runs at 3.2 uA instead of 2.4 uA, which puts the clamp near 1.6 I_B. The `ota` bench then reads 28 dB at tt and 16 dB at ff_hot with 90 to 116 degrees of phase margin.
+- **The OTA tail left saturation at ss_cold in regulation (vds 0.095 V against vdsat 0.194 V).** Cause: both inputs sit near 0.41 V, and the L = 2 pfet pair needed about 1.11 V of VSG at ss and -40 C. Fix: an lvt pair of 4/2 um with its wells at VDD, which leaves 0.41 V of margin at ss_cold and 1.62 V (`ota` bench, row `ota_tail_margin`); the well at VDD raises |Vth| at ff_hot so that the off side of the pair stays off at rest.
+- **The lower clamp left about 6% of I_B in the steal device at rest.** Cause: the clamp replica sat on the steal device's knee. Lowering the clamp until no seed steals would add about 100 mV of dead zone and let start-up overshoot. Fix: the rest point is a replica carrying 0.8% of I_B per unit, so the OTA output rests where the steal device carries at most 1.5% of I_B over 16 seeds at every corner (`lower_clamp` bench, row `rest_steal`).
+- **Two sinks carried 22 to 24% more than their comments said, and the follower current ratio moved from 6.2 to 5.4 over the corners.** Cause: L = 8 sinks against an L = 2 diode do not scale as W/L. Fix: every ratio that sets a figure is built from repeated equal units (nfet 2/4 um, pfet 2/2 um); the follower ratio is now 6.0 at every corner.
 
 ## Squarer and capacitor bank
 
@@ -35,6 +45,7 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **Off nodes at VDD overstress the switches.** At 1.98 V and 0.4 V peak an off node biased at VDD swings to 2.4 V, so its 1.8 V switch sees 2.4 V from drain to gate every cycle. Fix: each off node is clamped by an nfet to a level VB near 0.6 V, so every node stays between ground and VDD. The stress bench reads 1.07 V at ff_hot (`signoff sim ... stress --corner ff_hot`).
 - **A 20 Mohm res_xhigh_po pull on each off node made the LSB step 30 fF instead of 70 fF, with a gap at each carry.** Cause: its lumped parasitic put about 45 fF on each off node. Fix: the nfet clamp to VB, which gives a 69 to 77 fF step at every carry and 112 Mohm of loss at code 0.
 - **The clamp level VB was 0.81 V and moved 0.19 V with code when made by a 0.42 um nfet diode.** Fix: a 4/4 um diode, which gives 0.63 V, moving 0.035 V with code.
+- **Off nodes were only DC-restored, so a node reached a code from above and from below at different levels (0.43 to 0.64 V at ss_cold).** Fix: a weak L = 16 pull-down on each off node, gated by the clamp level VB, beside the trough clamp, so every off node settles at the same level whichever way a code change reached it. The window stays wider than the pin swing, so the path does not conduct through the cycle (`stress` reads 0.88 V at every corner).
 
 ## Benches
 
@@ -43,3 +54,4 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **The osc run spent its first 10 us with the steal device on its upper clamp.** Cause: the kick that sets the crystal to its steady amplitude was one pulse of charge across Cm, which also leaves that charge on the pin capacitance, a DC step of about 0.9 V between the pins. The peak detector caught the first crests and held the loop off for 8 us. Fix: half the charge is given back, reversed, half a cycle later, which adds to the ring and leaves no net charge. With the state regenerated by `make osc-state`, `make check` reads envelope rates of -99 to -139 per second and 0.411 to 0.417 V at XIN over the three corners.
 - **The pushing deck printed -2e9 ppm when it was given no cases.** Cause: the search's result flag started true and nothing cleared it when the case list was missing, so the deck printed the spread of its initial bounds. Found by the known-answer test of the search. Fix: the flag is cleared unless at least one case ran.
 - **XIN amplitude read low while the crystal current grew.** Cause: the first osc measurement took each XIN peak against the mean of the whole record, and XIN's mean falls for tens of microseconds through the feedback resistor. Fix: the amplitude is half the peak-to-peak swing within each cycle, and a test with a drifting mean covers it.
+- **The ota and pushing decks stopped at ss_cold with "out of range for ^" in a res_xhigh_po body.** Cause: during gmin stepping the resistor's voltage term overflows, and signoff voids a run with any ngspice error. Source stepping alone lands the warm ota sweep on a false solution. Fix: the runs below 0 C set `gminsteps=0`, the warm ones keep gmin stepping; the ota bench also lost its old nodeset value for PG, which no longer fits the resized bias.
