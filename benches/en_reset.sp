@@ -43,7 +43,7 @@ set startup_text = "$&startup_a"
 
 * TOGGLE
 save v(en) i(vgm_input) v(xregulator.vf) v(xregulator.vpk)
-tran 1n 6u 0 2n
+tran 1n 16u 0 2n
 let core = i(vgm_input)
 let low = 0.9 * $startup_text
 let high = 1.1 * $startup_text
@@ -66,7 +66,7 @@ let t_settled = vecmax(outside * time)
 let valid = 0
 if t_rise > 0
   if t_settled > t_rise
-    if t_settled < 4u
+    if t_settled < 14u
       if clamped < 0.5 * $startup_text
         let valid = 1
       end
