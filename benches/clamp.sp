@@ -24,9 +24,15 @@ xstatic XIN XOUT xtal_static
 vpeak peak_src 0 0.80
 rpeak peak_src xregulator.gpk 10k
 
+* Gmin stepping overflows a res_xhigh_po body of the drawn gm on some
+* seeds (out of range for ^), so the operating points step the sources.
+.option gminsteps=0
+
 * The constant-gm loop has a false solution with res_xhigh_po, so the
-* operating point is steered towards the conducting state.
-.nodeset v(xbias.NG)=0.72 v(xbias.PG)=0.64 v(XIN)=0.7 v(XOUT)=0.7
+* operating point is steered towards the conducting state. PG follows the
+* supply, about 1.26 V below it at every corner.
+.nodeset v(xbias.NG)=0.72 v(xbias.PG)={vdd - 1.26} v(IBC)=1.1 v(XIN)=0.7 v(XOUT)=0.7
+.nodeset v(xregulator.dtop)=1.18 v(xregulator.vtap)=0.79 v(xregulator.vmid)=0.39
 
 .include ../spice/core.spice
 .include xtal.spice

@@ -27,7 +27,12 @@ xstatic XIN XOUT xtal_static
 vpeak peak_src 0 dc 0.80 pwl(0 1.60 1u 1.60 1.001u 0.80)
 rpeak peak_src xregulator.gpk 10k
 
-.nodeset v(xbias.NG)=0.72 v(xbias.PG)=0.64 v(XIN)=0.7 v(XOUT)=0.7
+* Gmin stepping in ten steps overflows a res_xhigh_po body of the drawn gm
+* on some seeds (out of range for ^), so the steps are halved.
+.option gminsteps=20
+
+.nodeset v(xbias.NG)=0.72 v(xbias.PG)={vdd - 1.26} v(IBC)=1.1 v(XIN)=0.7 v(XOUT)=0.7
+.nodeset v(xregulator.dtop)=1.18 v(xregulator.vtap)=0.79 v(xregulator.vmid)=0.39
 
 .include ../spice/core.spice
 .include xtal.spice

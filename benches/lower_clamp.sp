@@ -22,7 +22,12 @@ vsteal IBC ISTEAL 0
 xregulator VDD 0 EN VREF XIN IBR ISTEAL TEST ATEST regulator
 xstatic XIN XOUT xtal_static
 
-.nodeset v(xbias.NG)=0.72 v(xbias.PG)=0.64 v(XIN)=0.7 v(XOUT)=0.7
+* Gmin stepping in ten steps overflows a res_xhigh_po body of the drawn gm
+* on some seeds (out of range for ^), so the steps are halved.
+.option gminsteps=20
+
+.nodeset v(xbias.NG)=0.72 v(xbias.PG)={vdd - 1.26} v(IBC)=1.1 v(XIN)=0.7 v(XOUT)=0.7
+.nodeset v(xregulator.dtop)=1.18 v(xregulator.vtap)=0.79 v(xregulator.vmid)=0.39
 
 .include ../spice/core.spice
 .include xtal.spice
