@@ -52,7 +52,11 @@ set num_threads=1
 * its share of I_B (1.3 uA, 130 uA in the core). The peak gate and the shift
 * are then set so that the VREF source reads 1.2 V at that output, which puts
 * both OTA inputs at their regulation level. The sweep starts from the rested
-* loop, where the operating point converges.
+* loop, where the operating point converges. Under source stepping a single
+* sweep point can land on a false state with the OTA output high and no core
+* share; such a point reads below the share, so only the last fall of the
+* share through its level is taken, and the check after the op rejects a
+* crossing that a false neighbour moved.
 * Gmin stepping overflows the res_xhigh_po voltage term at -40 C, so the
 * cold runs step the sources instead. Warm runs keep gmin stepping, because
 * source stepping lands their sweep on a false solution.
@@ -64,9 +68,9 @@ let shift_found = -1
 let reference_found = -1
 let output_found = -1
 dc vshift 1.2 0.1 -0.005
-meas dc shift_found when i(vdiode)=$&share
-meas dc reference_found find v(shifted) when i(vdiode)=$&share
-meas dc output_found find v(xreg.vota) when i(vdiode)=$&share
+meas dc shift_found when i(vdiode)=$&share fall=last
+meas dc reference_found find v(shifted) when i(vdiode)=$&share fall=last
+meas dc output_found find v(xreg.vota) when i(vdiode)=$&share fall=last
 let peak_level = 2.4 - reference_found
 let shift_level = 1.2 - output_found
 alter vpeak dc = $&peak_level

@@ -81,7 +81,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - With the upper clamp at I_steal = I_B, a clamp 5% low leaves at least 80 uA in the core, and a 20 ohm crystal at ff_hot and code 0 is driven into clipping.
      - serious
      - Held. The first cut also failed it for another reason: the steal device's degeneration left it no headroom at ff_hot, so 35 uA stayed in the core at full steal. The gm input diode now sits near 1 V, the degeneration is 27 kohm, and the upper clamp is near 1.6 I_B.
-     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt): the core current left at the upper clamp is at most 0.5% of the start-up current. A 200 us transient at code 0, ff_hot and 20 ohm without mismatch was run once outside CI from a scratch copy of the osc_settle deck: XIN swung 0.47 V peak at 145 to 150 us and 0.44 V at 195 to 200 us, still settling towards VREF/3, with the OTA output at 1.08 V, below its upper clamp. The same case with mismatch is not run and stands in ``signoff/pending``.
+     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt): the core current left at the upper clamp is at most 0.5% of the start-up current. A 200 us transient at code 0, ff_hot and 20 ohm without mismatch was run once outside CI from a scratch copy of the osc_settle deck: XIN swung 0.47 V peak at 145 to 150 us and 0.44 V at 195 to 200 us, still settling towards VREF/3, with the OTA output at 1.08 V, below its upper clamp. With the coefficient applied and the present loop filter, the case ran with 16 mismatch seeds (``signoff sim benches/records.toml low_esr --corner ff_hot --samples 16``, outside CI). Over 197.5 to 200 us XIN swings 0.471 to 0.475 V half peak-to-peak (between -0.14 and 0.81 V), the steal gate sits at 1.20 to 1.32 V against 1.31 V at the upper clamp of the nominal ff_hot circuit (``clamp`` bench), and the macro draws 334 to 353 uA against 511 uA at mid code and 80 ohm. No seed drives XIN into clipping, and every seed stays within the 0.30 to 0.50 V window of the osc bench. The run ends at 200 us, and whether XIN would settle nearer VREF/3 later is not shown.
    * - R2-3
      - negres reports Rn without the resistor's temperature coefficient, so anything between 400 and about 470 ohm simulated at ss_cold passes although the real part misses 400.
      - serious
@@ -210,18 +210,18 @@ The reworked bias and mirror chain (C1) went to one reviewer who had only the sp
    * - B1
      - The bias draws its full 114 uA in regulation, so the macro at tt adds up to 360 to 435 uA in steady oscillation, over the plan's 347 uA budget and its 0.30 mA target, though under the 0.6 mA row. K = 16 with 2 and 32 units would give similar matching at about 49 uA.
      - moderate
-     - Not changed in this revision. The budget is restated from the osc bench; a lower-current pair needs Rn at ss_cold re-centred and is left open.
-     - ``osc`` row ``supply_current`` at tt. Open in ``signoff/pending`` as ``review_bias_current``.
+     - Left as is. The row (at most 0.6 mA at tt) is met, and a lower-current pair would move Rn at ss_cold, the drawn pair and every extracted figure again. The plan's bias budget and its 0.30 mA target are not met, and the README says so.
+     - ``osc`` row ``supply_current`` at tt (``make check``).
    * - B2
      - At ff_hot and 1.62 V the lift puts IBC near 1.35 to 1.4 V, so the bias output and the 4 x 8/8 mirror leave saturation and the core runs 10 to 15% low (Rn still near 900 ohm).
      - minor
-     - Not changed in this revision. The proposed fix (16/4 um mirror units, a lift near 25 kohm) moves the chain and is left open.
-     - ``make crossings`` (``ff_hot_low_supply``). Open in ``signoff/pending`` as ``review_bias_low_supply``.
+     - Left as is, because no row moves: at ff, 125 C and 1.62 V the core still gives 955 ohm, and the trim, clamp, duty, stress and OTA figures there meet their rows.
+     - ``make crossings`` (``ff_hot_low_supply``), recorded in the README.
    * - B3
      - From zero, XIN charges to its V_GS through the 2.7 Mohm feedback resistor at ss_cold, which takes 9.5 us with the pins alone and about 57 us at code 255, so the core's current is not at N I_B within 10 us.
      - moderate
-     - The ``bias_startup`` row times I_B at the IBR output, which is the bias start-up the row names. The core's own settling after EN is not yet reported.
-     - ``bias_start``. Open in ``signoff/pending`` as ``review_xin_settling``.
+     - The ``bias_startup`` row times I_B at the IBR output, which is the bias start-up the row names. The core's own settling is reported by a record bench: from pins at 0 V and EN rising at code 255, the macro current is within 10% of its start-up value after 31 us at tt, 59 us at ss_cold and 17 us at ff_hot. That delay adds to the envelope growth in the 3 ms start-up budget.
+     - ``signoff sim benches/records.toml xin_settle`` at each corner, outside CI, with ``tests/test_xin_settle_measure.py``.
    * - B4
      - At the same current density six times the units leave the voltage across R unchanged, so the pair's offset improves by only the square root of 6, and about 4.1% sigma(Rn) is expected rather than 2.2%. Sixteen seeds measure sigma within about 18%.
      - minor

@@ -1,7 +1,6 @@
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -13,7 +12,6 @@ FAST_RAMP = 1e-6
 SLOW_RAMP = 1000e-6
 LAG = 1e-6
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def expected_us(on, ramp):

@@ -1,7 +1,6 @@
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -9,7 +8,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "squarer_standin.spice"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def expected_duty(threshold):

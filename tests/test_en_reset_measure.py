@@ -1,7 +1,6 @@
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -10,7 +9,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "steal_standin.spice"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 TAU = 100e-9
 

@@ -2,7 +2,6 @@ import cmath
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -12,7 +11,6 @@ BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "negres_standin.spice"
 OMEGA = 2 * math.pi * 16.024278e6
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def expected_rn(rn):

@@ -1,7 +1,6 @@
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -11,7 +10,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "ota_standin.spice"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # KNOWN ANSWER
@@ -30,17 +28,19 @@ def phase_margin(gain, pole2):
 
 
 # DECK
-def run_ota(tmp_path, gain=100, pole2=1e6, steal=10e-6, ib=5e-6):
-    """The committed ota deck with ideal stand-ins for bias, gm and regulator."""
+def run_ota(tmp_path, gain=100, pole2=1e6, steal=10e-6, ib=5e-6, extra=""):
+    """The committed ota deck with ideal stand-ins for bias, gm and regulator, and extra lines before its control section."""
     text = (BENCHES / "ota.sp").read_text()
+    text = text.replace("\n.control\n", f"\n{extra}\n.control\n", 1)
     text = re.sub(r"^\.include kit_tc\.spice\n", "", text, flags=re.M)
     text = re.sub(r"^\.include \.\./spice/core\.spice\n", "", text, flags=re.M)
     title, rest = text.split("\n", 1)
     params = f".param vdd=1.8 standin_gain={gain} standin_pole2={pole2} standin_steal={steal} standin_ib={ib}"
+    tmp_path.mkdir(parents=True, exist_ok=True)
     path = tmp_path / "ota.sp"
     path.write_text(f"{title}\n{params}\n.include {STANDIN}\n{rest}")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", result.stdout, re.M)}
     return figures, result.stdout + result.stderr
 
 
@@ -78,3 +78,14 @@ def test_no_figure_when_the_steal_never_leaves_the_share(tmp_path):
 def test_no_figure_when_the_gain_never_reaches_0_db(tmp_path):
     figures, _ = run_ota(tmp_path, gain=0.5)
     assert "pm_deg" not in figures and "tail_margin_v" not in figures
+
+
+def test_a_false_sweep_point_above_the_crossing_is_passed_over(tmp_path):
+    # At vshift = 0.6 V, well above the true crossing near 0.33 V, a source
+    # drains the whole bias current, as a sweep point that lands on a false
+    # state reads: no core share.
+    false_point = "bfalse ibc 0 i = {abs(v(level) - 0.6) < 0.001 ? 5u : 0}"
+    clean, _ = run_ota(tmp_path / "clean")
+    planted, log = run_ota(tmp_path / "planted", extra=false_point)
+    assert planted["shift_found"] == pytest.approx(clean["shift_found"], abs=1e-4), log
+    assert planted["pm_deg"] == pytest.approx(clean["pm_deg"], abs=0.1), log

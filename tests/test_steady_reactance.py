@@ -1,7 +1,6 @@
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -15,7 +14,6 @@ F_RATED = 16.024278e6
 F_SERIES = 1 / (2 * math.pi * math.sqrt(14.1e-3 * 7e-15))
 OMEGA = 2 * math.pi * F_RATED
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # KNOWN ANSWER

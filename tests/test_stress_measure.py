@@ -1,6 +1,5 @@
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -9,7 +8,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "capbank_standin.spice"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def expected_stress(levels):

@@ -33,10 +33,14 @@ dectrimxtal is a 16 MHz Pierce crystal oscillator hard macro for SKY130 microcon
 
 ## Results
 
-The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the model, the trim logic and its flow are unmet because those parts are not built yet, and the ota bench gives no figure at ss_cold on the extracted core (see below). The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`).
+The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the model, the trim logic and its flow are unmet because those parts are not built yet, and the oscillation row has no figure at ff_hot because the amplitude loop still rings there (see below). The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`).
 
 | Row | Limit | tt | Worst | Corner of worst | Netlist | Status |
 |---|---|---|---|---|---|---|
+| oscillation_typ: frequency error, 500 cycles | at most 100 ppm | 36.0 ppm | | | extracted core | met |
+| oscillation: frequency error at every corner | at most 100 ppm | 36.0 ppm | 55.9 ppm | ss_cold | extracted core | no figure at ff_hot (pending) |
+| supply_current: steady, mid code, 80 ohm | at most 0.6 mA | 0.337 mA | | | extracted core | met |
+| regulated_amplitude: XIN over the last 100 cycles | 0.30 to 0.50 V | 0.409 V | 0.391 to 0.423 V | | extracted core | met |
 | core_negres: drawn core alone, Rn at code 255 | at least 400 ohm | 793 ohm | 529 ohm | ss_cold | extracted | met |
 | negres: Rn at code 255, start-up current | at least 400 ohm | 780 ohm | 520 ohm | ss_cold | extracted | met |
 | negres_mismatch (16 seeds) | at least 400 ohm | 768 to 792 ohm | 505 ohm | ss_cold | extracted | met |
@@ -45,27 +49,39 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | trim_down: pull at code 255 | at least 50 ppm | 80.2 ppm | 59.7 ppm | ff_hot | extracted core | met |
 | trim_up: pull at code 0 | at least 50 ppm | 89.3 ppm | 67.9 ppm | ss_cold | extracted core | met |
 | pushing: 1.62 to 1.98 V, mid code | at most 2 ppm | 0.05 ppm | 0.09 ppm | ff_hot | extracted core | met |
-| ota_stability: OTA phase margin | at least 60 deg | 87.1 deg | 83.6 deg | ff_hot | schematic regulator | no figure at ss_cold (pending) |
-| ota_tail_margin: OTA tail vds less vdsat | at least 0.1 V | 0.67 V | 0.96 V at ff_hot | | schematic regulator | no figure at ss_cold (pending) |
+| ota_stability: OTA phase margin | at least 60 deg | 92.9 deg | 88.5 deg | ff_hot | schematic regulator | met |
+| ota_tail_margin: OTA tail vds less vdsat | at least 0.1 V | 0.67 V | 0.41 V | ss_cold | schematic regulator | met |
 | bias_startup: supply ramps and EN toggle | at most 10 us | 0.90 us | 2.02 us | ss_cold | extracted | met |
-| resistor_tc: res_xhigh_po against the kit's coefficient | at most 1% | | 0.007% | ss_cold, -40 C | schematic and extracted | met |
+| resistor_tc: res_xhigh_po against the kit's coefficient | at most 1% | | 0.015% | | schematic and extracted | met |
 | switch_stress: capacitor-bank switch voltage | at most 1.98 V | 0.88 V | 0.88 V | ff_hot | schematic | met |
 | steal_headroom: core current left at the upper clamp | at most 0.5% | 0.0015% | 0.20% | ff_hot | extracted core | met |
 | rest_steal: steal current at rest (16 seeds) | at most 2% of I_B | 0.78 to 1.46% | 1.46% | tt | extracted core | met |
 | en_reset: EN low then high, back to start-up current | at most 10 us | 0.89 us | 2.01 us | ss_cold | extracted core | met |
 
-The osc rows (oscillation_typ, oscillation, supply_current, regulated_amplitude) are run by the same `make check`; their figures on this revision are in its output and are not copied here, because no whole run of the osc bench on the extracted core finished before this table was written.
+At ff_hot the osc bench ends with the crystal current still ringing by about 0.5% with a period near 25 us, so it withholds the frequency (the envelope moves 677 per second over the last 100 cycles, against 300). That run reads 16.024054 MHz, 14 ppm from the rated frequency, 0.512 mA and 0.391 V. A 150 us run from the same state shows the ring decaying by about 0.62 a period, a damping ratio near 0.08: the loop is stable at ff_hot but lightly damped (pending `amplitude_loop_damping`). The limit cycle that the first filter gave, the filter change and the attempts so far are in `doc/design_notes.md`.
 
 Notes on these figures:
 
 - ngspice drops the temperature coefficient of every res_xhigh_po body. `benches/kit_tc.spice`, included by every bench, reads the kit's own coefficients back and sets them on each body, on schematic and extracted netlists alike, and each run prints `res_tc_scale` (1.182 at ss_cold, 0.795 at ff_hot). The restc bench holds this to 1%.
-- The start-up supply current of the whole macro printed by negres is 0.59 mA at ss_cold, 1.13 mA at tt and 2.57 mA at ff_hot. The bias draws about 114 uA at tt, which a review found over the plan's current budget (pending `review_bias_current`).
+- The start-up supply current of the whole macro printed by negres is 0.59 mA at ss_cold, 1.13 mA at tt and 2.57 mA at ff_hot. The bias draws about 114 uA at tt, over the plan's 35 uA budget, because its pair and mirrors were sized for matching; the supply_current row is met, and the macro misses the 0.30 mA design target.
 - The extracted core's start-up gm is within 0.3% of the schematic's at every corner (`core_negres` run on both).
-- The frequency error is a magnitude and includes the -20.6 ppm that the trapezoidal rule at a step of T/400 puts on every resonance. The osc bench prints it only if the crystal-current envelope over the last 400 cycles decays slower than Rm/(4 Lm) = 1,420 per second, and, over the last 100 cycles, XIN is within 25% of VREF/3 and the envelope moves less than 300 per second. It starts from the regulated state that `make osc-state` records (`benches/osc_state.spice`), regenerated for this revision on the schematic core.
+- The frequency error is a magnitude and includes the -20.6 ppm that the trapezoidal rule at a step of T/400 puts on every resonance. The osc bench prints it only if the crystal-current envelope over the last 400 cycles decays slower than Rm/(4 Lm) = 1,420 per second, and, over the last 100 cycles, XIN is within 25% of VREF/3 and the envelope moves less than 300 per second. It starts from the regulated state that `make osc-state` records (`benches/osc_state.spice`), regenerated for this revision on the extracted core.
 - Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current.
 - Rows beyond the specification's (amplitude, switch stress, steal headroom, rest steal, EN reset, tail margin, resistor coefficient, and the mismatch rows at every corner) are the project's own.
 
-Crossings run once outside CI with `make crossings` (`benches/crossings.toml`), extracted core: negres reads 682 ohm at ss, 1.62 V, -40 C with typical passives, 955 ohm at ff, 1.62 V, 125 C, 863 ohm at ss with low passives and 740 ohm at ff with high passives, and bias_start settles at each of the four. The ota bench found no regulation point at the first crossing, as at ss_cold, and the run was stopped there, so ota, clamp, duty, stress and trim at the crossings are not recorded (pending `record_crossings`).
+Crossings run once outside CI with `make crossings` (`benches/crossings.toml`, extracted core, no mismatch). Every block works at each of them and meets its rows:
+
+| Bench, figure | ss, 1.62 V, -40 C, typical passives | ff, 1.62 V, 125 C, low passives | ss, -40 C, low passives | ff, 125 C, high passives |
+|---|---|---|---|---|
+| negres, Rn | 682 ohm | 955 ohm | 863 ohm | 740 ohm |
+| ota, phase margin | 113.6 deg | 92.5 deg | 86.8 deg | 88.7 deg |
+| ota, tail margin | 0.41 V | 0.66 V | 0.41 V | 0.97 V |
+| clamp, residual | 0.0001% | 0.16% | 0.0001% | 0.16% |
+| duty | 49.2% | 49.8% | 49.3% | 49.8% |
+| stress | 0.87 V | 0.88 V | 0.87 V | 0.88 V |
+| trim, down and up | 80.3, 88.9 ppm | 59.7, 112.3 ppm | 60.1, 111.4 ppm | 97.8, 68.8 ppm |
+
+bias_start settles at each of the four. The ss crossings run at 1.62 V and the ff one with high passives at 1.98 V.
 
 ## Using it
 
@@ -83,11 +99,13 @@ The tests, from the schematics through the project's own tests to `signoff run` 
 python3 -m pip install numpy pytest && make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints `signoff/pending`. The last clean run of `.ci/run` on this revision is recorded in the notes of its landing; the earlier revision took 5 minutes 25 seconds on 8 cores. This revision adds the drawn core, the mismatch rows at every corner and two faults, which lengthen the run to roughly 25 minutes on 8 cores with the osc bench as the longest part (about 10 minutes a corner when the machine is loaded), well under the 120 minutes allowed on 2 cores only if the three osc corners and the mismatch seeds share those cores; this has not been timed on a 2-core machine.
+CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. On a clean clone of this revision with an empty HOME, `make check` took 1409 s (23 minutes) on 8 cores, with two other simulations running beside it, and 93.5 CPU-minutes (91.9 user, 1.6 system). The three osc corners take about 15 CPU-minutes each and run in parallel, so on 2 cores the run should take about 50 to 60 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
 
 `make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` and `make mc` run the osc bench at every corner, and with 16 seeds at every corner, and print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
 
-Longer records are make targets whose results are committed. `make osc-state` reruns 4,000 cycles at each corner and rewrites the osc bench's initial conditions. It took about 20 minutes here, the three corners in parallel, and must be rerun after any change that moves the regulated state.
+Longer records are make targets whose results are committed. `make osc-state` continues each corner's recorded state for 2,400 cycles and rewrites the osc bench's initial conditions. It took about 25 minutes here, the three corners in parallel, and should be rerun, more than once after a large change, whenever the regulated state moves.
+
+`make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (36.0 ppm at tt, 55.9 ppm at ss_cold, no figure at ff_hot). `make mc` (48 runs of the osc bench, about 12 CPU-minutes each) was not run on this revision, so it is not yet shown whether a mismatch seed settles within 500 cycles from the nominal state.
 
 ## Layout of the repository
 

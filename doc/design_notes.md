@@ -36,6 +36,8 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **The OTA tail left saturation at ss_cold in regulation (vds 0.095 V against vdsat 0.194 V).** Cause: both inputs sit near 0.41 V, and the L = 2 pfet pair needed about 1.11 V of VSG at ss and -40 C. Fix: an lvt pair of 4/2 um with its wells at VDD, which leaves 0.41 V of margin at ss_cold and 1.62 V (`ota` bench, row `ota_tail_margin`); the well at VDD raises |Vth| at ff_hot so that the off side of the pair stays off at rest.
 - **The lower clamp left about 6% of I_B in the steal device at rest.** Cause: the clamp replica sat on the steal device's knee. Lowering the clamp until no seed steals would add about 100 mV of dead zone and let start-up overshoot. Fix: the rest point is a replica carrying 0.8% of I_B per unit, so the OTA output rests where the steal device carries at most 1.5% of I_B over 16 seeds at every corner (`lower_clamp` bench, row `rest_steal`).
 - **Two sinks carried 22 to 24% more than their comments said, and the follower current ratio moved from 6.2 to 5.4 over the corners.** Cause: L = 8 sinks against an L = 2 diode do not scale as W/L. Fix: every ratio that sets a figure is built from repeated equal units (nfet 2/4 um, pfet 2/2 um); the follower ratio is now 6.0 at every corner.
+- **At ff_hot the amplitude loop sat in a limit cycle on the extracted core.** The osc bench gave no frequency figure at ff_hot because the envelope still moved at 3,100 per second over its last 100 cycles. A 150 us run from the recorded state showed why: the crystal current swung between 1.016 and 1.076 mA with a period of about 36 us and did not decay, while VOTA swung 0.89 to 1.08 V and reached, at its top, the level where the steal device takes the whole I_B and the core carries nothing. At ff_hot the core needs only a small share of its start-up current, so regulation sits about 90 mV below that level, and the loop gain is highest there (the OTA's gm follows I_B, and d|Rn|/dI grows as the steady core current falls). Halving R5 alone or quadrupling the filter capacitor alone left the cycle in place. Fix: R5 is halved to 1.9 Mohm and the filter capacitor is four times larger (50 pF, W = 600 um at L = 10), which halves the proportional gain and keeps the zero below crossover. The same 90 us run from the same state then rings down (crystal current 1.0315 to 1.0443 mA, each swing smaller). These runs were made outside CI on copies of the osc deck at ff_hot.
+- **After the filter change the ff_hot loop is stable but lightly damped.** With two `make osc-state` passes the osc bench at ff_hot (`make check`) still saw the crystal current ring by about 0.5% with a period near 32 us, and withheld its figure because the envelope moved at 677 per second over its last 100 cycles (tt and ss_cold: 94 and 136 per second). A 150 us run from that state, outside CI on a copy of the osc deck, shows the ring decaying by about 0.62 each period, a damping ratio near 0.08, so the recorded state still carried it. A further osc_settle pass at ff_hot takes most of it out. Raising the detector's coupling high-pass tenfold (R4 at L = 40 um instead of 200 um) made the same run grow to a 7% swing, so XIN's mean, which moves with the core current and reaches the peak follower through that high-pass, damps the loop rather than drives it. The damping at ff_hot is low for a loop designed to 60 degrees, and the envelope model's phase margin (row `amplitude_loop`) has still to show it.
 
 ## Squarer and capacitor bank
 
@@ -55,3 +57,6 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **The pushing deck printed -2e9 ppm when it was given no cases.** Cause: the search's result flag started true and nothing cleared it when the case list was missing, so the deck printed the spread of its initial bounds. Found by the known-answer test of the search. Fix: the flag is cleared unless at least one case ran.
 - **XIN amplitude read low while the crystal current grew.** Cause: the first osc measurement took each XIN peak against the mean of the whole record, and XIN's mean falls for tens of microseconds through the feedback resistor. Fix: the amplitude is half the peak-to-peak swing within each cycle, and a test with a drifting mean covers it.
 - **The ota and pushing decks stopped at ss_cold with "out of range for ^" in a res_xhigh_po body.** Cause: during gmin stepping the resistor's voltage term overflows, and signoff voids a run with any ngspice error. Source stepping alone lands the warm ota sweep on a false solution. Fix: the runs below 0 C set `gminsteps=0`, the warm ones keep gmin stepping; the ota bench also lost its old nodeset value for PG, which no longer fits the resized bias.
+- **The ota bench gave no figure at ss_cold on the extracted core, and a figure when the same deck ran by hand.** Cause: signoff starts every operating point without a first Newton try (noopiter) and in HSPICE-compatible mode, so at -40 C each point of the regulation sweep was found by source stepping from zero, and one point (vshift 0.525 V) landed on a false state with the OTA output at 1.0 V and no core share. The search took that point's fall through the share level as the crossing, and the check after the op rejected it. Fix: the search takes the last fall of the share through its level, which a false point above the crossing cannot move; a planted false point in the known-answer test covers it. `signoff sim signoff/dectrimxtal.toml ota` then reads 105 deg and 0.41 V of tail margin at ss_cold, 87 deg at tt and 84 deg at ff_hot on the extracted core.
+- **After the loop filter change the osc bench gave no figure at ss_cold and ff_hot, although both were regulating.** Cause: the lower filter zero leaves a slow tail of about 100 us, and the state recorded at 250 us of a start from a kick still carried it, so the envelope moved at 430 per second (ss_cold) and rang by 0.6% (ff_hot) over the last 100 cycles, against the 300 per second that the bench allows. Fix: osc_settle continues for 150 us from the committed state instead of starting from a kick, so each `make osc-state` takes the state further along its tail.
+- **The xin_settle deck read 18 us short at ss_cold.** Cause: it first started from the EN-low operating point, in which leakage holds XIN and XOUT at 0.23 V at ss_cold, so XIN had less to charge through the feedback resistor before the core turned on (41.6 us). Fix: the pins start at 0 V, as after power-up, and the EN-low operating point is only printed. The deck then reads 59.4 us at ss_cold, close to the hand estimate of 57 us from the feedback resistor and the arrays at code 255.
