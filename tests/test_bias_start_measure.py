@@ -13,7 +13,6 @@ SLOW_RAMP = 1000e-6
 LAG = 1e-6
 
 
-
 def expected_us(on, ramp):
     """Settling after VDD reaches 98%: the stand-in turns on at on * vdd, then its lag enters the band."""
     return max(0.0, (on - 0.98) * ramp + LAG * math.log(10)) * 1e6

@@ -9,7 +9,6 @@ BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "steal_standin.spice"
 
 
-
 def run_clamp(tmp_path, rest=0.0, clamp=0.98, ib=5e-6):
     """The committed clamp deck with ideal stand-ins for bias, gm and regulator."""
     text = (BENCHES / "clamp.sp").read_text()

@@ -9,7 +9,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "squarer_standin.spice"
 
 
-
 def expected_duty(threshold):
     return 100 * (0.5 - math.asin((threshold - 0.45) / 0.40) / math.pi)
 

@@ -9,7 +9,6 @@ BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "steal_standin.spice"
 
 
-
 def run_lower_clamp(tmp_path, rest, ib=5e-6):
     """The committed lower_clamp deck with ideal stand-ins for bias, gm and regulator."""
     text = (BENCHES / "lower_clamp.sp").read_text()

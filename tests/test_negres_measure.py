@@ -12,7 +12,6 @@ STANDIN = ROOT / "tests" / "cases" / "negres_standin.spice"
 OMEGA = 2 * math.pi * 16.024278e6
 
 
-
 def expected_rn(rn):
     """-Re Zc of the stand-in with the crystal's shunt and pin capacitance, from the nodal equations."""
     between = 1 / (-rn + 1 / (1j * OMEGA * 10e-12)) + 1j * OMEGA * 3.2e-12

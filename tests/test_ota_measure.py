@@ -11,7 +11,6 @@ BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "ota_standin.spice"
 
 
-
 # KNOWN ANSWER
 def phase_margin(gain, pole2):
     """Phase margin in degrees of gain / ((1 + s/p1) (1 + s/p2)), p1 at 10 kHz."""
@@ -31,6 +30,7 @@ def phase_margin(gain, pole2):
 def run_ota(tmp_path, gain=100, pole2=1e6, steal=10e-6, ib=5e-6, extra=""):
     """The committed ota deck with ideal stand-ins for bias, gm and regulator, and extra lines before its control section."""
     text = (BENCHES / "ota.sp").read_text()
+    assert text.count("\n.control\n") == 1, "the ota deck has no single control section"
     text = text.replace("\n.control\n", f"\n{extra}\n.control\n", 1)
     text = re.sub(r"^\.include kit_tc\.spice\n", "", text, flags=re.M)
     text = re.sub(r"^\.include \.\./spice/core\.spice\n", "", text, flags=re.M)

@@ -15,7 +15,6 @@ F_SERIES = 1 / (2 * math.pi * math.sqrt(14.1e-3 * 7e-15))
 OMEGA = 2 * math.pi * F_RATED
 
 
-
 # KNOWN ANSWER
 def impedance(gm, code_high, vdd, push):
     """Zc between the pins of the stand-in with benches/xtal.spice's static arm, for 1 A into XIN and out of XOUT."""

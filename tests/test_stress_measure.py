@@ -9,7 +9,6 @@ BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "capbank_standin.spice"
 
 
-
 def expected_stress(levels):
     """Largest of |node| and |VB - node| over the stand-in's nodes, each swinging 0.5 V around its level."""
     return max(max(abs(level) + 0.5, abs(0.6 - level) + 0.5) for level in levels)
