@@ -58,7 +58,7 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | rest_steal: steal current at rest (16 seeds) | at most 2% of I_B | 0.78 to 1.46% | 1.46% | tt | extracted core | met |
 | en_reset: EN low then high, back to start-up current | at most 10 us | 0.89 us | 2.01 us | ss_cold | extracted core | met |
 
-At ff_hot the osc bench ends with the crystal current still ringing by about 0.5% with a period near 25 us, so it withholds the frequency (the envelope moves 677 per second over the last 100 cycles, against 300). That run reads 16.024054 MHz, 14 ppm from the rated frequency, 0.512 mA and 0.391 V. A 150 us run from the same state shows the ring decaying by about 0.62 a period, a damping ratio near 0.08: the loop is stable at ff_hot but lightly damped (pending `amplitude_loop_damping`). The limit cycle that the first filter gave, the filter change and the attempts so far are in `doc/design_notes.md`.
+At ff_hot the osc bench ends with the crystal current still ringing by about 0.5% with a period near 32 us, so it withholds the frequency (the envelope moves 677 per second over the last 100 cycles, against 300). That run reads 16.024054 MHz, 14 ppm from the rated frequency, 0.512 mA and 0.391 V. A 150 us run from the same state shows the ring decaying by about 0.62 a period, a damping ratio near 0.08: the loop is stable at ff_hot but lightly damped (pending `amplitude_loop_damping`). The limit cycle that the first filter gave, the filter change and the attempts so far are in `doc/design_notes.md`.
 
 Notes on these figures:
 
