@@ -178,9 +178,9 @@ C {devices/lab_wire.sym} 3980 -300 0 0 {name=l86 sig_type=std_logic lab=D1}
 T {LOOP FILTER} 4340 -880 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 4800 -400 0 1 {name=l87 sig_type=std_logic lab=VOTA}
 C {devices/lab_wire.sym} 4300 -400 0 0 {name=l88 sig_type=std_logic lab=VOTA}
-C {sky130_fd_pr/res_xhigh_po.sym} 4400 -300 0 0 {name=R5 W=0.35 L=257.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 4400 -300 0 0 {name=R5 W=0.35 L=128.75 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4360 -300 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {zero, 1.9 Mohm} 4420 -310 0 0 0.18 0.18 {}
+T {zero, 0.95 Mohm} 4420 -310 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4420 -100 0 0 {name=M34 L=10 W=600 nf=60 mult=1 ad=87 as=89.9 pd=617.4 ps=637.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {filter 50 pF} 4460 -60 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4560 -150 0 1 {name=M36 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -33,14 +33,14 @@ dectrimxtal is a 16 MHz Pierce crystal oscillator hard macro for SKY130 microcon
 
 ## Results
 
-The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the model, the trim logic and its flow are unmet because those parts are not built yet, and the oscillation row has no figure at ff_hot because the amplitude loop still rings there (see below). The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`).
+The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the model, the trim logic and its flow are unmet because those parts are not built yet. The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`).
 
 | Row | Limit | tt | Worst | Corner of worst | Netlist | Status |
 |---|---|---|---|---|---|---|
-| oscillation_typ: frequency error, 500 cycles | at most 100 ppm | 36.0 ppm | | | extracted core | met |
-| oscillation: frequency error at every corner | at most 100 ppm | 36.0 ppm | 55.9 ppm | ss_cold | extracted core | no figure at ff_hot (pending) |
-| supply_current: steady, mid code, 80 ohm | at most 0.6 mA | 0.337 mA | | | extracted core | met |
-| regulated_amplitude: XIN over the last 100 cycles | 0.30 to 0.50 V | 0.409 V | 0.391 to 0.423 V | | extracted core | met |
+| oscillation_typ: frequency error, 500 cycles | at most 100 ppm | 34.2 ppm | | | extracted core | met |
+| oscillation: frequency error at every corner | at most 100 ppm | 34.2 ppm | 54.9 ppm | ss_cold | extracted core | met |
+| supply_current: steady, mid code, 80 ohm | at most 0.6 mA | 0.343 mA | | | extracted core | met |
+| regulated_amplitude: XIN over the last 100 cycles | 0.30 to 0.50 V | 0.409 V | 0.395 to 0.418 V | | extracted core | met |
 | core_negres: drawn core alone, Rn at code 255 | at least 400 ohm | 793 ohm | 529 ohm | ss_cold | extracted | met |
 | negres: Rn at code 255, start-up current | at least 400 ohm | 780 ohm | 520 ohm | ss_cold | extracted | met |
 | negres_mismatch (16 seeds) | at least 400 ohm | 768 to 792 ohm | 505 ohm | ss_cold | extracted | met |
@@ -49,7 +49,7 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | trim_down: pull at code 255 | at least 50 ppm | 80.2 ppm | 59.7 ppm | ff_hot | extracted core | met |
 | trim_up: pull at code 0 | at least 50 ppm | 89.3 ppm | 67.9 ppm | ss_cold | extracted core | met |
 | pushing: 1.62 to 1.98 V, mid code | at most 2 ppm | 0.05 ppm | 0.09 ppm | ff_hot | extracted core | met |
-| ota_stability: OTA phase margin | at least 60 deg | 92.9 deg | 88.5 deg | ff_hot | schematic regulator | met |
+| ota_stability: OTA phase margin | at least 60 deg | 106.5 deg | 100.3 deg | ff_hot | schematic regulator | met |
 | ota_tail_margin: OTA tail vds less vdsat | at least 0.1 V | 0.67 V | 0.41 V | ss_cold | schematic regulator | met |
 | bias_startup: supply ramps and EN toggle | at most 10 us | 0.90 us | 2.02 us | ss_cold | extracted | met |
 | resistor_tc: res_xhigh_po against the kit's coefficient | at most 1% | | 0.015% | | schematic and extracted | met |
@@ -58,7 +58,7 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | rest_steal: steal current at rest (16 seeds) | at most 2% of I_B | 0.78 to 1.46% | 1.46% | tt | extracted core | met |
 | en_reset: EN low then high, back to start-up current | at most 10 us | 0.89 us | 2.01 us | ss_cold | extracted core | met |
 
-At ff_hot the osc bench ends with the crystal current still ringing by about 0.5% with a period near 32 us, so it withholds the frequency (the envelope moves 677 per second over the last 100 cycles, against 300). That run reads 16.024054 MHz, 14 ppm from the rated frequency, 0.512 mA and 0.391 V. A 150 us run from the same state shows the ring decaying by about 0.62 a period, a damping ratio near 0.08: the loop is stable at ff_hot but lightly damped (pending `amplitude_loop_damping`). The limit cycle that the first filter gave, the filter change and the attempts so far are in `doc/design_notes.md`.
+At ff_hot the osc bench reads 15.1 ppm, 0.520 mA and 0.395 V, with the envelope moving 79 per second over its last 100 cycles; at ss_cold 54.9 ppm, 0.302 mA and 0.418 V. Until this revision the amplitude loop rang at ff_hot (damping ratio 0.055, period 31 us) and the bench withheld that figure; halving the filter's zero resistor to 0.95 Mohm ended the ring. The loop's answer to a 1% step of VREF is recorded at each corner by `signoff sim benches/records.toml loop_step` (outside CI): the crystal current's envelope turns once and does not swing back at tt and ff_hot (first peak 1.23% at 49 us and 1.50% at 17 us), and approaches its final level without a turn at ss_cold. The attempts are in `doc/design_notes.md`.
 
 Notes on these figures:
 
@@ -74,7 +74,7 @@ Crossings run once outside CI with `make crossings` (`benches/crossings.toml`, e
 | Bench, figure | ss, 1.62 V, -40 C, typical passives | ff, 1.62 V, 125 C, low passives | ss, -40 C, low passives | ff, 125 C, high passives |
 |---|---|---|---|---|
 | negres, Rn | 682 ohm | 955 ohm | 863 ohm | 740 ohm |
-| ota, phase margin | 113.6 deg | 92.5 deg | 86.8 deg | 88.7 deg |
+| ota, phase margin | 134.2 deg | 106.3 deg | 109.5 deg | 100.3 deg |
 | ota, tail margin | 0.41 V | 0.66 V | 0.41 V | 0.97 V |
 | clamp, residual | 0.0001% | 0.16% | 0.0001% | 0.16% |
 | duty | 49.2% | 49.8% | 49.3% | 49.8% |

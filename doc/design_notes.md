@@ -38,6 +38,7 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **Two sinks carried 22 to 24% more than their comments said, and the follower current ratio moved from 6.2 to 5.4 over the corners.** Cause: L = 8 sinks against an L = 2 diode do not scale as W/L. Fix: every ratio that sets a figure is built from repeated equal units (nfet 2/4 um, pfet 2/2 um); the follower ratio is now 6.0 at every corner.
 - **At ff_hot the amplitude loop sat in a limit cycle on the extracted core.** The osc bench gave no frequency figure at ff_hot because the envelope still moved at 3,100 per second over its last 100 cycles. A 150 us run from the recorded state showed why: the crystal current swung between 1.016 and 1.076 mA with a period of about 36 us and did not decay, while VOTA swung 0.89 to 1.08 V and reached, at its top, the level where the steal device takes the whole I_B and the core carries nothing. At ff_hot the core needs only a small share of its start-up current, so regulation sits about 90 mV below that level, and the loop gain is highest there (the OTA's gm follows I_B, and d|Rn|/dI grows as the steady core current falls). Halving R5 alone or quadrupling the filter capacitor alone left the cycle in place. Fix: R5 is halved to 1.9 Mohm and the filter capacitor is four times larger (50 pF, W = 600 um at L = 10), which halves the proportional gain and keeps the zero below crossover. The same 90 us run from the same state then rings down (crystal current 1.0315 to 1.0443 mA, each swing smaller). These runs were made outside CI on copies of the osc deck at ff_hot.
 - **After the filter change the ff_hot loop is stable but lightly damped.** With two `make osc-state` passes the osc bench at ff_hot (`make check`) still saw the crystal current ring by about 0.5% with a period near 32 us, and withheld its figure because the envelope moved at 677 per second over its last 100 cycles (tt and ss_cold: 94 and 136 per second). A 150 us run from that state, outside CI on a copy of the osc deck, shows the ring decaying by about 0.62 each period, a damping ratio near 0.08, so the recorded state still carried it. A further osc_settle pass at ff_hot takes most of it out. Raising the detector's coupling high-pass tenfold (R4 at L = 40 um instead of 200 um) made the same run grow to a 7% swing, so XIN's mean, which moves with the core current and reaches the peak follower through that high-pass, damps the loop rather than drives it. The damping at ff_hot is low for a loop designed to 60 degrees, and the envelope model's phase margin (row `amplitude_loop`) has still to show it.
+- **The lightly damped ff_hot loop had too much proportional gain, not too little.** For a loop of two integrators with a filter zero, a larger zero resistor raises the phase margin, so the ring at ff_hot first looked like a zero set too low. Runs of the osc deck from the committed state with a 1% VREF step at 20 us (copies outside CI, at ff_hot, 130 us each, read with the loop_step measurement) showed the opposite: R5 at 3.8 Mohm rang on with almost no decay (ratio 0.94 each half period, damping ratio 0.018), R5 at 1.9 Mohm (as built) decayed by 0.84 each half period (damping ratio 0.055, ring period 30.6 us), R5 at 1.33 Mohm gave 0.33, and R5 at 0.95 Mohm turned once and did not swing back. A tail current of 2/5 gave the same as R5 halved, halving the hold capacitor (0.062) or doubling the peak sink (0.049, and the set point moved) kept the ring, and a fivefold R4 took the ring out but left a tail of more than 100 us. So the crossover at ff_hot sat up where something outside the two-integrator picture adds phase lag (the coupling high-pass and XIN's mean, which follows the core current through the feedback resistor, are the likeliest; the envelope model has to show which). Fix: R5 is 0.95 Mohm (L = 128.75 um), which puts the ff_hot crossover lower; the filter zero moves to 3.4 kHz. The same step at tt and ss_cold was slow and without a ring for both values of R5. The OTA loop-gain bench improved (`signoff sim signoff/dectrimxtal.toml ota`: 106.5, 128.1 and 100.3 deg at tt, ss_cold and ff_hot, from 92.9, 113.3 and 88.5). `benches/loop_step.sp` now records the step at each corner (`signoff sim benches/records.toml loop_step`).
 
 ## Squarer and capacitor bank
 
