@@ -18,6 +18,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import osc_measure  # noqa: E402
 from osc_measure import MeasureError, cycle_amplitudes, cycle_bounds  # noqa: E402
 
 COLUMNS = ("time", "imot", "vref")
@@ -30,18 +31,8 @@ HYSTERESIS = 0.05      # share of the largest excursion a turn must exceed
 
 
 def read_table(path):
-    """Columns of an ngspice wrdata table (with wr_singlescale), as a dict of arrays."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != len(COLUMNS):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {len(COLUMNS)}")
-    if data.shape[0] < 1000 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: too few rows or values that are not numbers")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return dict(zip(COLUMNS, data.T))
+    """Time, crystal current and VREF columns of the deck's table."""
+    return osc_measure.read_table(path, COLUMNS)
 
 
 def envelope(time, imot):

@@ -24,19 +24,19 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     """Columns of an ngspice wrdata table (with wr_singlescale), as a dict of arrays."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != len(COLUMNS):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {len(COLUMNS)}")
+    if data.shape[1] != len(columns):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {len(columns)}")
     if data.shape[0] < 1000 or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: too few rows or values that are not numbers")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return dict(zip(COLUMNS, data.T))
+    return dict(zip(columns, data.T))
 
 
 def rising_edges(time, signal, level):
