@@ -1,13 +1,10 @@
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDIN = ROOT / "tests" / "cases" / "bias_start_standin.spice"
+from standin import CASES, KIT_TC, CORE, run_on_standin
+
+STANDIN = CASES / "bias_start_standin.spice"
 FAST_RAMP = 1e-6
 SLOW_RAMP = 1000e-6
 LAG = 1e-6
@@ -20,17 +17,8 @@ def expected_us(on, ramp):
 
 def run_bias_start(tmp_path, on, tau=LAG, current=5e-6, wobble=0):
     """The committed bias_start deck with the stand-in core in place of the cells and models."""
-    text = (BENCHES / "bias_start.sp").read_text()
-    text = text.replace(".include ../spice/core.spice", f".include {STANDIN}")
-    text = text.replace(".include xtal.spice", f".include {BENCHES / 'xtal.spice'}")
-    text = text.replace(".include kit_tc.spice\n", "")
-    title, rest = text.split("\n", 1)
-    deck = f"{title}\n.param vdd=1.8 standin_on={on} standin_tau={tau} standin_current={current} standin_wobble={wobble}\n{rest}"
-    path = tmp_path / "bias_start.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=600, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    params = {"standin_on": on, "standin_tau": tau, "standin_current": current, "standin_wobble": wobble}
+    return run_on_standin(tmp_path, "bias_start.sp", STANDIN, params, drop=[KIT_TC, CORE], timeout=600)
 
 
 def test_worst_case_is_the_slow_ramp(tmp_path):

@@ -1,12 +1,10 @@
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-STANDIN = ROOT / "tests" / "cases" / "squarer_standin.spice"
+from standin import CASES, KIT_TC, KIT_CELLS, run_on_standin
+
+STANDIN = CASES / "squarer_standin.spice"
 
 
 def expected_duty(threshold):
@@ -15,16 +13,8 @@ def expected_duty(threshold):
 
 def run_duty(tmp_path, threshold, high=1.0):
     """The committed duty deck with the stand-in squarer in place of the cell and the standard cells."""
-    text = (ROOT / "benches" / "duty.sp").read_text()
-    text = re.sub(r"^\.include \$PDK_ROOT\S*\n", f".include {STANDIN}\n", text, flags=re.M)
-    text = text.replace(".include kit_tc.spice\n", "")
-    title, rest = text.split("\n", 1)
-    deck = f"{title}\n.param vdd=1.8 standin_threshold={threshold} standin_high={high}\n{rest}"
-    path = tmp_path / "duty.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    params = {"standin_threshold": threshold, "standin_high": high}
+    return run_on_standin(tmp_path, "duty.sp", STANDIN, params, drop=[KIT_TC, KIT_CELLS])
 
 
 @pytest.mark.parametrize("threshold", [0.45, 0.45 + 0.40 * math.sin(0.2 * math.pi), 0.45 - 0.40 * math.sin(0.2 * math.pi)])

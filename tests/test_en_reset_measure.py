@@ -1,13 +1,10 @@
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDIN = ROOT / "tests" / "cases" / "steal_standin.spice"
+from standin import CASES, KIT_TC, CORE, run_on_standin
+
+STANDIN = CASES / "steal_standin.spice"
 
 
 TAU = 100e-9
@@ -27,17 +24,8 @@ def expected_recovery(rest):
 
 def run_en_reset(tmp_path, rest=0.0, clamp=0.99, release=1):
     """The committed en_reset deck with ideal stand-ins for bias, gm and regulator."""
-    text = (BENCHES / "en_reset.sp").read_text()
-    text = re.sub(r"^\.include kit_tc\.spice\n", "", text, flags=re.M)
-    text = re.sub(r"^\.include \.\./spice/core\.spice\n", "", text, flags=re.M)
-    text = text.replace(".include xtal.spice", f".include {BENCHES / 'xtal.spice'}")
-    title, rest_of_deck = text.split("\n", 1)
-    params = f".param vdd=1.8 standin_ib=5u standin_rest={rest} standin_clamp={clamp} standin_release={release}"
-    path = tmp_path / "en_reset.sp"
-    path.write_text(f"{title}\n{params}\n.include {STANDIN}\n{rest_of_deck}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    params = {"standin_ib": "5u", "standin_rest": rest, "standin_clamp": clamp, "standin_release": release}
+    return run_on_standin(tmp_path, "en_reset.sp", STANDIN, params, drop=[KIT_TC, CORE])
 
 
 @pytest.mark.parametrize("rest", [0.0, 0.5])

@@ -1,14 +1,10 @@
-import cmath
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDIN = ROOT / "tests" / "cases" / "negres_standin.spice"
+from standin import CASES, KIT_TC, MACRO, KIT_CELLS, run_on_standin
+
+STANDIN = CASES / "negres_standin.spice"
 OMEGA = 2 * math.pi * 16.024278e6
 
 
@@ -24,19 +20,9 @@ def expected_rn(rn):
 
 
 def run_negres(tmp_path, rn, rsupply=4000):
-    text = (BENCHES / "negres.sp").read_text()
-    text = text.replace(".include ../spice/dectrimxtal.spice", f".include {STANDIN}")
-    text = re.sub(r"^\.include \$PDK_ROOT\S*\n", "", text, flags=re.M)
-    text = text.replace(".include xtal.spice", f".include {BENCHES / 'xtal.spice'}")
-    text = text.replace(".include kit_tc.spice\n", "")
-    text = re.sub(r"^\.nodeset .*\n", "", text, flags=re.M)
-    title, rest = text.split("\n", 1)
-    deck = f"{title}\n.param vdd=1.8 standin_rn={rn} standin_rsupply={rsupply}\n{rest}"
-    path = tmp_path / "negres.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    """The committed negres deck with the stand-in impedance in place of the macro."""
+    params = {"standin_rn": rn, "standin_rsupply": rsupply}
+    return run_on_standin(tmp_path, "negres.sp", STANDIN, params, drop=[KIT_TC, MACRO, KIT_CELLS, r"^\.nodeset .*\n"])
 
 
 @pytest.mark.parametrize("rn", [200, 600])

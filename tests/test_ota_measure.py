@@ -1,14 +1,12 @@
 import math
-import pathlib
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDIN = ROOT / "tests" / "cases" / "ota_standin.spice"
+from standin import CASES, KIT_TC, CORE, run_on_standin
+
+STANDIN = CASES / "ota_standin.spice"
 
 
 # KNOWN ANSWER
@@ -29,19 +27,11 @@ def phase_margin(gain, pole2):
 # DECK
 def run_ota(tmp_path, gain=100, pole2=1e6, steal=10e-6, ib=5e-6, extra=""):
     """The committed ota deck with ideal stand-ins for bias, gm and regulator, and extra lines before its control section."""
-    text = (BENCHES / "ota.sp").read_text()
-    assert text.count("\n.control\n") == 1, "the ota deck has no single control section"
-    text = text.replace("\n.control\n", f"\n{extra}\n.control\n", 1)
-    text = re.sub(r"^\.include kit_tc\.spice\n", "", text, flags=re.M)
-    text = re.sub(r"^\.include \.\./spice/core\.spice\n", "", text, flags=re.M)
-    title, rest = text.split("\n", 1)
-    params = f".param vdd=1.8 standin_gain={gain} standin_pole2={pole2} standin_steal={steal} standin_ib={ib}"
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    path = tmp_path / "ota.sp"
-    path.write_text(f"{title}\n{params}\n.include {STANDIN}\n{rest}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    def add_extra(text):
+        assert text.count("\n.control\n") == 1, "the ota deck has no single control section"
+        return text.replace("\n.control\n", f"\n{extra}\n.control\n", 1)
+    params = {"standin_gain": gain, "standin_pole2": pole2, "standin_steal": steal, "standin_ib": ib}
+    return run_on_standin(tmp_path, "ota.sp", STANDIN, params, drop=[KIT_TC, CORE], edit=add_extra)
 
 
 @pytest.mark.parametrize("pole2", [1e6, 150e3])

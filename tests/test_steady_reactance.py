@@ -1,14 +1,12 @@
 import math
-import pathlib
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDIN = ROOT / "tests" / "cases" / "reactance_standin.spice"
+from standin import CASES, KIT_TC, MACRO, KIT_CELLS, run_on_standin
+
+STANDIN = CASES / "reactance_standin.spice"
 
 F_RATED = 16.024278e6
 F_SERIES = 1 / (2 * math.pi * math.sqrt(14.1e-3 * 7e-15))
@@ -47,21 +45,10 @@ def steady_ppm(code_high, vdd, push, gmax):
 # DECKS
 def run_bench(tmp_path, bench, gmax=5e-3, push=1.0, vdd=1.8, drop_cases=False):
     """The committed bench with the stand-in in place of the macro and the standard cells."""
-    text = (BENCHES / f"{bench}.sp").read_text()
-    text = text.replace(".include ../spice/dectrimxtal.spice", f".include {STANDIN}")
-    text = re.sub(r"^\.include \$PDK_ROOT\S*\n", "", text, flags=re.M)
-    text = text.replace(".include xtal.spice", f".include {BENCHES / 'xtal.spice'}")
-    text = text.replace(".include kit_tc.spice\n", "")
-    text = text.replace(".include steady_reactance.spice", f".include {BENCHES / 'steady_reactance.spice'}")
-    if drop_cases:
-        text = re.sub(r"\.control\nlet case_code.*?\.endc\n", "", text, count=1, flags=re.S)
-    title, rest = text.split("\n", 1)
-    deck = f"{title}\n.param vdd={vdd} standin_gmax={gmax} standin_push={push}\n{rest}"
-    path = tmp_path / f"{bench}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    def without_cases(text):
+        return re.sub(r"\.control\nlet case_code.*?\.endc\n", "", text, count=1, flags=re.S) if drop_cases else text
+    params = {"standin_gmax": gmax, "standin_push": push}
+    return run_on_standin(tmp_path, f"{bench}.sp", STANDIN, params, drop=[KIT_TC, MACRO, KIT_CELLS], edit=without_cases, vdd=vdd)
 
 
 def test_trim_reads_the_pulling_at_both_codes(tmp_path):

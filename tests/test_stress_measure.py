@@ -1,12 +1,10 @@
-import pathlib
 import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDIN = ROOT / "tests" / "cases" / "capbank_standin.spice"
+from standin import CASES, KIT_TC, run_on_standin
+
+STANDIN = CASES / "capbank_standin.spice"
 
 
 def expected_stress(levels):
@@ -16,20 +14,13 @@ def expected_stress(levels):
 
 def run_stress(tmp_path, levels, drop_node=None):
     """The committed stress deck with the ideal stand-in bank, optionally without one of its nodes."""
-    text = (BENCHES / "stress.sp").read_text()
-    text = re.sub(r"^\.include kit_tc\.spice\n", "", text, flags=re.M)
     standin = STANDIN.read_text()
     if drop_node is not None:
         standin = re.sub(rf"^bx{drop_node} .*\n", "", standin, flags=re.M)
     standin_path = tmp_path / "capbank_standin.spice"
     standin_path.write_text(standin)
-    title, rest = text.split("\n", 1)
-    params = " ".join(f"standin_level{k}={level}" for k, level in enumerate(levels))
-    path = tmp_path / "stress.sp"
-    path.write_text(f"{title}\n.param vdd=1.8 {params}\n.include {standin_path}\n{rest}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    params = {f"standin_level{k}": level for k, level in enumerate(levels)}
+    return run_on_standin(tmp_path, "stress.sp", standin_path, params, drop=[KIT_TC])
 
 
 CASES = {

@@ -1,13 +1,11 @@
 import math
-import pathlib
 import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDIN = ROOT / "tests" / "cases" / "xin_settle_standin.spice"
+from standin import CASES, KIT_TC, MACRO, KIT_CELLS, run_on_standin
+
+STANDIN = CASES / "xin_settle_standin.spice"
 
 
 EDGE = 1.0005e-6
@@ -24,28 +22,10 @@ def expected_settling(tau):
     return -tau * math.log(1 - 0.9 * reached), reached
 
 
-def strip(pattern, text):
-    text, count = re.subn(pattern, "", text, flags=re.M)
-    assert count == 1, pattern
-    return text
-
-
 def run_xin_settle(tmp_path, tau, core, idle=0.0, deck_edit=None):
     """The committed xin_settle deck on an ideal macro whose supply current rises with time constant tau."""
-    text = (BENCHES / "xin_settle.sp").read_text()
-    text = strip(r"^\.include kit_tc\.spice\n", text)
-    text = strip(r"^\.include \.\./spice/dectrimxtal\.spice\n", text)
-    text = strip(r"^\.include .*sky130_fd_sc_hd\.spice\n", text)
-    text = text.replace(".include xtal.spice", f".include {BENCHES / 'xtal.spice'}")
-    if deck_edit is not None:
-        text = deck_edit(text)
-    title, rest_of_deck = text.split("\n", 1)
-    params = f".param vdd=1.8 standin_idle={idle} standin_core={core} standin_tau={tau}"
-    path = tmp_path / "xin_settle.sp"
-    path.write_text(f"{title}\n{params}\n.include {STANDIN}\n{rest_of_deck}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120, check=False)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout + result.stderr
+    params = {"standin_idle": idle, "standin_core": core, "standin_tau": tau}
+    return run_on_standin(tmp_path, "xin_settle.sp", STANDIN, params, drop=[KIT_TC, MACRO, KIT_CELLS], edit=deck_edit, timeout=120)
 
 
 @pytest.mark.parametrize("tau, core", [(10e-6, 1e-3), (25e-6, 2.5e-3)])
