@@ -40,9 +40,12 @@ corners: netlist drawn
 	signoff sim $(CONFIG) osc
 	$(PYTHON) benches/osc_table.py build/signoff/dectrimxtal.sim.osc/spec/osc
 
+# Each corner in its own folder, because every signoff run empties its folder first.
 mc: netlist drawn
-	signoff sim $(CONFIG) osc --samples 16
-	$(PYTHON) benches/osc_table.py build/signoff/dectrimxtal.sim.osc/spec/osc
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) osc --corner $$corner --samples 16 --out build/signoff/mc.$$corner || exit 1; \
+	  $(PYTHON) benches/osc_table.py build/signoff/mc.$$corner/spec/osc || exit 1; \
+	done
 
 crossings: netlist drawn
 	@for bench in negres bias_start ota clamp duty stress trim; do \

@@ -61,3 +61,5 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **The ota bench gave no figure at ss_cold on the extracted core, and a figure when the same deck ran by hand.** Cause: signoff starts every operating point without a first Newton try (noopiter) and in HSPICE-compatible mode, so at -40 C each point of the regulation sweep was found by source stepping from zero, and one point (vshift 0.525 V) landed on a false state with the OTA output at 1.0 V and no core share. The search took that point's fall through the share level as the crossing, and the check after the op rejected it. Fix: the search takes the last fall of the share through its level, which a false point above the crossing cannot move; a planted false point in the known-answer test covers it. `signoff sim signoff/dectrimxtal.toml ota` then reads 105 deg and 0.41 V of tail margin at ss_cold, 87 deg at tt and 84 deg at ff_hot on the extracted core.
 - **After the loop filter change the osc bench gave no figure at ss_cold and ff_hot, although both were regulating.** Cause: the lower filter zero leaves a slow tail of about 100 us, and the state recorded at 250 us of a start from a kick still carried it, so the envelope moved at 430 per second (ss_cold) and rang by 0.6% (ff_hot) over the last 100 cycles, against the 300 per second that the bench allows. Fix: osc_settle continues for 150 us from the committed state instead of starting from a kick, so each `make osc-state` takes the state further along its tail.
 - **The xin_settle deck read 18 us short at ss_cold.** Cause: it first started from the EN-low operating point, in which leakage holds XIN and XOUT at 0.23 V at ss_cold, so XIN had less to charge through the feedback resistor before the core turned on (41.6 us). Fix: the pins start at 0 V, as after power-up, and the EN-low operating point is only printed. The deck then reads 59.4 us at ss_cold, close to the hand estimate of 57 us from the feedback resistor and the arrays at code 255.
+- **`make mc` ran its 16 seeds at tt only.** Cause: `signoff sim` with `--samples` and no `--corner` draws the seeds at the typical corner, and every signoff run empties its output folder, so one call could not hold the three corners. Fix: the target calls `signoff sim ... osc --corner C --samples 16 --out build/signoff/mc.C` for each corner and prints each table.
+- **Ten of the sixteen tt seeds of the osc bench gave no frequency figure.** Every seed starts from the nominal circuit's recorded state, and each seed's follower offsets move its set point (XIN 0.381 to 0.428 V against 0.409 V), so its loop is still regulating towards its own state when the bench measures: those ten seeds' envelopes still moved at 323 to 3,045 per second over the last 100 cycles, and their supply currents (0.14 to 0.48 mA) are mid-transient rather than steady. The six that settled read 31.9 to 36.1 ppm (the `make mc` run before its fix, on this revision). The loop needs about 100 us to settle at tt (`loop_step` first peak at 49 us) and the bench runs 31 us, so 500 cycles from the nominal state do not settle a seed. Not fixed yet: each seed needs its own state, for example a command bench that continues osc_settle with the seed's mismatch before the osc deck (pending `record_mc`).
