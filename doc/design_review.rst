@@ -81,7 +81,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - With the upper clamp at I_steal = I_B, a clamp 5% low leaves at least 80 uA in the core, and a 20 ohm crystal at ff_hot and code 0 is driven into clipping.
      - serious
      - Held. The first cut also failed it for another reason: the steal device's degeneration left it no headroom at ff_hot, so 35 uA stayed in the core at full steal. The gm input diode now sits near 1 V, the degeneration is 27 kohm, and the upper clamp is near 1.6 I_B.
-     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt): the core current left at the upper clamp is at most 0.5% of the start-up current. A 200 us transient at code 0, ff_hot and 20 ohm without mismatch was run once outside CI from a scratch copy of the osc_settle deck: XIN swung 0.47 V peak at 145 to 150 us and 0.44 V at 195 to 200 us, still settling towards VREF/3, with the OTA output at 1.08 V, below its upper clamp. With the coefficient applied and the loop filter of that revision (R5 at 1.9 Mohm, before it was halved to end the ff_hot ring), the case ran with 16 mismatch seeds (``signoff sim benches/records.toml low_esr --corner ff_hot --samples 16``, outside CI). Over 197.5 to 200 us XIN swings 0.471 to 0.475 V half peak-to-peak (between -0.14 and 0.81 V), the steal gate sits at 1.20 to 1.32 V against 1.31 V at the upper clamp of the nominal ff_hot circuit (``clamp`` bench), and the macro draws 334 to 353 uA against 511 uA at mid code and 80 ohm. No seed drives XIN into clipping, and every seed stays within the 0.30 to 0.50 V window of the osc bench. The run ends at 200 us, and whether XIN would settle nearer VREF/3 later is not shown. It was not rerun with R5 at 0.95 Mohm.
+     - ``clamp`` bench, rows ``steal_headroom`` (every corner) and ``steal_headroom_mismatch`` (16 seeds at tt): the core current left at the upper clamp is at most 0.5% of the start-up current. A 200 us transient at code 0, ff_hot and 20 ohm without mismatch was run once outside CI from a scratch copy of the osc_settle deck: XIN swung 0.47 V peak at 145 to 150 us and 0.44 V at 195 to 200 us, still settling towards VREF/3, with the OTA output at 1.08 V, below its upper clamp. With the coefficient applied and the loop filter of that revision (R5 at 1.9 Mohm, before it was halved to end the ff_hot ring), the case ran with 16 mismatch seeds (``signoff sim benches/records.toml low_esr --corner ff_hot --samples 16``, outside CI). Over 197.5 to 200 us XIN swings 0.471 to 0.475 V half peak-to-peak (between -0.14 and 0.81 V), the steal gate sits at 1.20 to 1.32 V against 1.31 V at the upper clamp of the nominal ff_hot circuit (``clamp`` bench), and the macro draws 334 to 353 uA against 511 uA at mid code and 80 ohm. No seed drives XIN into clipping, and every seed stays within the 0.30 to 0.50 V window of the osc bench. The run ends at 200 us, and whether XIN would settle nearer VREF/3 later is not shown. With R5 at 0.95 Mohm only the nominal case was rerun (``--samples 0``, outside CI): over 197.5 to 200 us XIN swings 0.485 V half peak-to-peak (between -0.15 and 0.82 V), the steal gate sits at 1.25 V and the macro draws 343 uA. The slower proportional path leaves XIN nearer the top of the 0.30 to 0.50 V window at 200 us than before, still without clipping and still settling; the 16 seeds were not rerun.
    * - R2-3
      - negres reports Rn without the resistor's temperature coefficient, so anything between 400 and about 470 ohm simulated at ss_cold passes although the real part misses 400.
      - serious
