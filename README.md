@@ -105,7 +105,7 @@ CI runs `.ci/run`, which installs what it uses, runs that same `make check` and 
 
 Longer records are make targets whose results are committed. `make osc-state` continues each corner's recorded state for 2,400 cycles and rewrites the osc bench's initial conditions. It took about 25 minutes here, the three corners in parallel, and should be rerun, more than once after a large change, whenever the regulated state moves.
 
-`make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (34.2 ppm at tt, 54.9 ppm at ss_cold, 15.1 ppm at ff_hot). `make mc` (48 runs of the osc bench, about 15 CPU-minutes each) shows that a mismatch seed does not settle within 500 cycles from the nominal state: at tt (the target before it ran each corner, on this revision) 10 of 16 seeds gave no frequency figure, their envelopes still moving at 323 to 3,045 per second, and the other 6 read 31.9 to 36.1 ppm, 0.29 to 0.38 mA and 0.400 to 0.414 V. Each seed needs its own regulated state before the osc deck measures it; that is not built yet (pending `record_mc`, and `doc/design_notes.md`).
+`make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (34.2 ppm at tt, 54.9 ppm at ss_cold, 15.1 ppm at ff_hot). `make mc` (48 runs of the osc bench, about 15 CPU-minutes each) shows that a mismatch seed does not settle within 500 cycles from the nominal state: at tt (the target before it ran each corner, on this revision) 10 of 16 seeds gave no frequency figure, their envelopes still moving at 323 to 3,045 per second, and the other 6 read 31.9 to 36.1 ppm, 0.29 to 0.38 mA and 0.400 to 0.414 V. At ff_hot (`signoff sim signoff/dectrimxtal.toml osc --corner ff_hot --samples 16 --out build/signoff/mc.ff_hot`, the target's command for that corner) 12 of 16 seeds gave no figure, their envelopes still moving at 302 to 3,029 per second, and the other 4 read 14.1 to 18.4 ppm; across all 16 seeds XIN was 0.368 to 0.432 V and the supply current 0.35 to 0.67 mA, mid-transient where no figure was given. The ss_cold seeds were not run on this revision. Each seed needs its own regulated state before the osc deck measures it; that is not built yet (pending `record_mc`, and `doc/design_notes.md`).
 
 ## Layout of the repository
 
