@@ -26,14 +26,8 @@ def strip(pattern, text):
 
 
 def figures_of(stdout):
-    """The 'name = value' lines that a deck prints, as numbers."""
-    found = {}
-    for name, value in FIGURE.findall(stdout):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            continue
-    return found
+    """The 'name = value' lines that a deck prints, as numbers; a value that is not a number fails the test."""
+    return {name: float(value) for name, value in FIGURE.findall(stdout)}
 
 
 def run_on_standin(tmp_path, deck, standin, params, drop=(), edit=None, vdd=1.8, timeout=300):
