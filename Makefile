@@ -40,11 +40,13 @@ corners: netlist drawn
 	signoff sim $(CONFIG) osc
 	$(PYTHON) benches/osc_table.py build/signoff/dectrimxtal.sim.osc/spec/osc
 
-# Each corner in its own folder, because every signoff run empties its folder first.
+# Each seed first settles from the recorded state with its own mismatch
+# (benches/osc_seed.py). Each corner has its own folder, because every signoff
+# run empties its folder first.
 mc: netlist drawn
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) osc --corner $$corner --samples 16 --out build/signoff/mc.$$corner || exit 1; \
-	  $(PYTHON) benches/osc_table.py build/signoff/mc.$$corner/spec/osc || exit 1; \
+	  signoff sim benches/records.toml osc_seed --corner $$corner --samples 16 --out build/signoff/mc.$$corner || exit 1; \
+	  $(PYTHON) benches/osc_table.py build/signoff/mc.$$corner/spec/osc_seed || exit 1; \
 	done
 
 crossings: netlist drawn

@@ -23,17 +23,41 @@ def corners():
     return sorted(((corner["name"], corner["vdd"]) for corner in table["corner"]), key=lambda item: item[1])
 
 
+class StateError(Exception):
+    pass
+
+
+def parse_state(log):
+    """The 'state NAME VALUE' lines that a settle run prints: each name once, node voltages
+    within the supplies and a crystal current amplitude, so that a failed measure (preset
+    to -1e9) or a garbled value is never taken for a state."""
+    state = {}
+    for name, value in re.findall(r"^state (\S+) (\S+)\s*$", log, re.M):
+        if name in state:
+            raise StateError(f"state {name} printed twice")
+        try:
+            state[name] = float(value)
+        except ValueError as error:
+            raise StateError(f"state {name} is not a number: {value}") from error
+    if "imot_amplitude" not in state or len(state) < 3:
+        raise StateError("no crystal current amplitude or fewer than two nodes")
+    for name, value in state.items():
+        if name == "imot_amplitude":
+            if not 0 < value < 0.1:
+                raise StateError(f"crystal current amplitude {value} A is a failed measure")
+        elif not -0.5 < value < 2.5:
+            raise StateError(f"state {name} = {value} V is a failed measure or outside the supplies")
+    return state
+
+
 def read_state(corner):
     log = RUNS / corner / "run.log"
     if not log.exists():
         raise SystemExit(f"osc_state: no run log for {corner} at {log}")
-    state = {}
-    for name, value in re.findall(r"^state (\S+) (\S+)\s*$", log.read_text(), re.M):
-        state[name] = float(value)
-    # A measure that failed leaves the -1e9 it was preset to.
-    if "imot_amplitude" not in state or len(state) < 3 or not all(math.isfinite(value) and abs(value) < 1e3 for value in state.values()):
-        raise SystemExit(f"osc_state: incomplete state in {log}")
-    return state
+    try:
+        return parse_state(log.read_text())
+    except StateError as error:
+        raise SystemExit(f"osc_state: {log}: {error}") from error
 
 
 def by_supply(values):
