@@ -31,11 +31,14 @@ HARNESS = BENCHES / "osc_harness.spice"
 KIT_TC = BENCHES / "kit_tc.spice"
 OSC_DECK = BENCHES / "osc.sp"
 
-# The amplitude loop's slowest approach is at ss_cold: after a 1% step of VREF
-# the envelope still moves as exp(-t / 53 us) (loop_step at ss_cold), so a seed
-# whose set point lies 7% from the nominal one moves at about 120 per second
-# after SETTLE and the osc deck's 31 us, against the 300 per second that
-# osc_measure allows. SETTLE is not longer because the record runs 48 seeds.
+# The amplitude loop's slowest small-signal approach is at ss_cold: after a 1%
+# step of VREF the envelope still moves as exp(-t / 53 us) (loop_step at
+# ss_cold), so a seed whose set point lies 7% from the nominal one should move at
+# about 120 per second after SETTLE and the osc deck's 31 us, against the 300 per
+# second that osc_measure allows. A seed far off also moves XIN's mean, which
+# follows the core current through the feedback resistor with about 74 us, and
+# one seed needs about twice SETTLE (doc/design_notes.md). SETTLE is not longer
+# because the record runs 48 seeds.
 SETTLE = 100e-6                 # s, run of the seed from the recorded state
 MEAN_WINDOW = 2.5e-6            # s, 40 cycles at the end of SETTLE
 STEP = 0.624e-9                 # s, T/100
@@ -95,8 +98,13 @@ def deck(title, header, netlist, state, body):
 
 
 def osc_body():
-    """The osc deck's options and control block: every line but its title, includes and .end."""
+    """The osc deck's options and control block: every line but its title, includes and .end.
+    Its includes must be the state, harness and coefficient files that deck() gives in their place."""
     lines = OSC_DECK.read_text().splitlines()[1:]
+    included = sorted(INCLUDE.match(line).group(1) for line in lines if INCLUDE.match(line))
+    expected = sorted(path.name for path in (STATE, HARNESS, KIT_TC))
+    if included != expected:
+        raise SeedError(f"{OSC_DECK.name} includes {', '.join(included)}; expected {', '.join(expected)}")
     return "\n".join(line for line in lines if not INCLUDE.match(line) and line.strip().lower() != ".end")
 
 

@@ -76,6 +76,14 @@ def test_osc_body_is_the_osc_deck_without_state():
     assert ".include" not in body and "osc_state" not in body and ".end\n" not in body + "\n"
 
 
+def test_osc_deck_with_another_include_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "osc.sp"
+    deck.write_text(osc_seed.OSC_DECK.read_text().replace(".include kit_tc.spice", ".include kit_tc.spice\n.include extra.spice"))
+    monkeypatch.setattr(osc_seed, "OSC_DECK", deck)
+    with pytest.raises(osc_seed.SeedError, match="extra.spice"):
+        osc_seed.osc_body()
+
+
 def test_settle_means_of_a_known_signal(tmp_path):
     # XIN 0.45 V + 0.3 V at 16 MHz, a DC node at 0.8 V and 1 mA at 16 MHz through the crystal's
     # sense source: the means over the last 40 cycles and the current's half swing are known.

@@ -101,11 +101,19 @@ python3 -m pip install numpy pytest && make check
 
 CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. On a clean clone with an empty HOME, `make check` took 1391 s (23 minutes) on 8 cores and 100 CPU-minutes (98.4 user, 1.5 system); part of `make mc` ran beside it at the lowest priority (nice 19), so the wall time is a little long. The run before, with nothing else running, took 1197 s and 87 CPU-minutes. The three osc corners take about 15 CPU-minutes each and run in parallel, so on 2 cores the run should take about 55 to 65 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
 
-`make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` and `make mc` run the osc bench at every corner, and with 16 seeds at every corner, and print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
+`make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` runs the osc bench at every corner and `make mc` with 16 seeds at every corner, each seed from its own state; both print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
 
 Longer records are make targets whose results are committed. `make osc-state` continues each corner's recorded state for 2,400 cycles and rewrites the osc bench's initial conditions. It took about 25 minutes here, the three corners in parallel, and should be rerun, more than once after a large change, whenever the regulated state moves.
 
-`make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (34.2 ppm at tt, 54.9 ppm at ss_cold, 15.1 ppm at ff_hot). `make mc` (48 runs of the osc bench, about 15 CPU-minutes each) shows that a mismatch seed does not settle within 500 cycles from the nominal state: at tt (the target before it ran each corner, on this revision) 10 of 16 seeds gave no frequency figure, their envelopes still moving at 323 to 3,045 per second, and the other 6 read 31.9 to 36.1 ppm, 0.29 to 0.38 mA and 0.400 to 0.414 V. At ff_hot (`signoff sim signoff/dectrimxtal.toml osc --corner ff_hot --samples 16 --out build/signoff/mc.ff_hot`, the target's command for that corner) 12 of 16 seeds gave no figure, their envelopes still moving at 302 to 3,029 per second, and the other 4 read 14.1 to 18.4 ppm; across all 16 seeds XIN was 0.368 to 0.432 V and the supply current 0.35 to 0.67 mA, mid-transient where no figure was given. The ss_cold seeds were not run on this revision. Each seed needs its own regulated state before the osc deck measures it; that is not built yet (pending `record_mc`, and `doc/design_notes.md`).
+`make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (34.2 ppm at tt, 54.9 ppm at ss_cold, 15.1 ppm at ff_hot). `make mc` runs the command bench osc_seed (`benches/osc_seed.py`) for 16 seeds at each corner: each seed first runs 100 us from the recorded state with its own mismatch, and the osc deck then runs from the state that the seed reached. On this revision (`make mc`, 48 seeds, about 3.5 hours on 8 cores, each seed 28 to 45 minutes on one core):
+
+| Corner | Seeds with a figure | freq_error_ppm | idd_ma | XIN amplitude (V) |
+|---|---|---|---|---|
+| tt | 15 of 16 | 33.98 to 36.31 | 0.322 to 0.359 | 0.377 to 0.433 |
+| ss_cold | 16 of 16 | 54.01 to 59.84 | 0.223 to 0.344 | 0.353 to 0.445 |
+| ff_hot | 15 of 16 | 13.75 to 17.29 | 0.498 to 0.539 | 0.364 to 0.417 |
+
+Seed 1 gives no figure at tt (its envelope still moves at 890 per second after the 500 cycles, against the 300 that the bench allows) and at ff_hot (2,534 per second); at ss_cold it reads 59.84 ppm, the worst of its corner, with its envelope still moving at 220 per second. Its XIN mean ends the 100 us settle far from the nominal state and returns more slowly than the loop; with a 200 us settle (a copy of the command bench outside the targets) the same seed at tt reads 35.14 ppm. The target keeps 100 us for its run time, and seed 1 stays on the pending list (`record_mc`, and `doc/design_notes.md`). The idd and XIN columns cover the seeds with a figure.
 
 ## Layout of the repository
 

@@ -62,4 +62,5 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **After the loop filter change the osc bench gave no figure at ss_cold and ff_hot, although both were regulating.** Cause: the lower filter zero leaves a slow tail of about 100 us, and the state recorded at 250 us of a start from a kick still carried it, so the envelope moved at 430 per second (ss_cold) and rang by 0.6% (ff_hot) over the last 100 cycles, against the 300 per second that the bench allows. Fix: osc_settle continues for 150 us from the committed state instead of starting from a kick, so each `make osc-state` takes the state further along its tail.
 - **The xin_settle deck read 18 us short at ss_cold.** Cause: it first started from the EN-low operating point, in which leakage holds XIN and XOUT at 0.23 V at ss_cold, so XIN had less to charge through the feedback resistor before the core turned on (41.6 us). Fix: the pins start at 0 V, as after power-up, and the EN-low operating point is only printed. The deck then reads 59.4 us at ss_cold, close to the hand estimate of 57 us from the feedback resistor and the arrays at code 255.
 - **`make mc` ran its 16 seeds at tt only.** Cause: `signoff sim` with `--samples` and no `--corner` draws the seeds at the typical corner, and every signoff run empties its output folder, so one call could not hold the three corners. Fix: the target calls `signoff sim ... osc --corner C --samples 16 --out build/signoff/mc.C` for each corner and prints each table.
-- **Ten of the sixteen tt seeds of the osc bench gave no frequency figure.** Every seed starts from the nominal circuit's recorded state, and each seed's follower offsets move its set point (XIN 0.381 to 0.428 V against 0.409 V), so its loop is still regulating towards its own state when the bench measures: those ten seeds' envelopes still moved at 323 to 3,045 per second over the last 100 cycles, and their supply currents (0.14 to 0.48 mA) are mid-transient rather than steady. The six that settled read 31.9 to 36.1 ppm (the `make mc` run before its fix, on this revision). At ff_hot (the fixed target's command for that corner) 12 of 16 seeds gave no figure (302 to 3,029 per second) and four read 14.1 to 18.4 ppm. The loop needs about 100 us to settle at tt (`loop_step` first peak at 49 us) and the bench runs 31 us, so 500 cycles from the nominal state do not settle a seed. Not fixed yet: each seed needs its own state, for example a command bench that continues osc_settle with the seed's mismatch before the osc deck (pending `record_mc`).
+- **Ten of the sixteen tt seeds of the osc bench gave no frequency figure.** Every seed starts from the nominal circuit's recorded state, and each seed's follower offsets move its set point (XIN 0.381 to 0.428 V against 0.409 V), so its loop is still regulating towards its own state when the bench measures: those ten seeds' envelopes still moved at 323 to 3,045 per second over the last 100 cycles, and their supply currents (0.14 to 0.48 mA) are mid-transient rather than steady. The six that settled read 31.9 to 36.1 ppm (the `make mc` run before its fix, on this revision). At ff_hot (the fixed target's command for that corner) 12 of 16 seeds gave no figure (302 to 3,029 per second) and four read 14.1 to 18.4 ppm. The loop needs about 100 us to settle at tt (`loop_step` first peak at 49 us) and the bench runs 31 us, so 500 cycles from the nominal state do not settle a seed. Fix: each seed now settles from its own state (next note).
+- **With its own state, one seed still did not settle: seed 1 at tt and at ff_hot.** Fix of the note above: `make mc` runs the command bench osc_seed (`benches/osc_seed.py`), which runs the macro with the seed's mismatch for 100 us from the recorded state at T/100, takes the means of the state nodes over its last 40 cycles as that seed's initial conditions and then runs the osc deck from them. The 100 us came from the loop's slowest small-signal approach (`loop_step` at ss_cold, about 53 us). Result (`make mc`): tt 15 of 16 seeds give a figure, 33.98 to 36.31 ppm; ss_cold 16 of 16, 54.01 to 59.84 ppm; ff_hot 15 of 16, 13.75 to 17.29 ppm. Seed 1 gives no figure at tt (envelope still moving at 890 per second, XIN 0.336 V) and at ff_hot (2,534 per second, XIN 0.317 V), and at ss_cold it reads 59.84 ppm with XIN at 0.353 V, the lowest of its corner, while its envelope still moves at 220 per second. Cause, read from its osc tables: seed 1 ends the 100 us with XIN's mean 57 mV (tt) and 76 mV (ff_hot) below the nominal state and climbing back; XIN's mean follows the core current through the feedback resistor, and at tt it moved as exp(-t / 74 us), slower than the loop itself. A seed that far off needs a longer settle: the same seed at tt with a 200 us settle (a copy of the command bench with only its settle time changed, run outside the targets) reads 35.14 ppm, 0.337 mA and 0.405 V with its envelope moving at -30 per second. The target keeps 100 us, because 48 seeds at 200 us would take about two more hours on 8 cores; seed 1 stays listed as a miss (pending `record_mc`).
