@@ -99,7 +99,7 @@ The tests, from the schematics through the project's own tests to `signoff run` 
 python3 -m pip install numpy pytest && make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. On a clean clone with an empty HOME, `make check` took 1391 s (23 minutes) on 8 cores and 100 CPU-minutes (98.4 user, 1.5 system); part of `make mc` ran beside it at the lowest priority (nice 19), so the wall time is a little long. The run before, with nothing else running, took 1197 s and 87 CPU-minutes. The three osc corners take about 15 CPU-minutes each and run in parallel, so on 2 cores the run should take about 55 to 65 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
+CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. On a clean clone with an empty HOME, `make check` took 1325 s (22 minutes) on 8 cores and 97 CPU-minutes (95.1 user, 1.6 system), with nothing else running. The three osc corners take about 15 CPU-minutes each and run in parallel, so on 2 cores the run should take about 55 to 65 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
 
 `make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` runs the osc bench at every corner and `make mc` with 16 seeds at every corner, each seed from its own state; both print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
 
