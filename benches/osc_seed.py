@@ -162,9 +162,10 @@ def ngspice(folder, name, text):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.out"], cwd=folder, capture_output=True, text=True, check=False)
     log = (folder / f"{name}.out").read_text(errors="replace") if (folder / f"{name}.out").exists() else ""
     log += result.stdout + result.stderr
-    if result.returncode != 0 or ERROR.search(log):
-        line = ERROR.search(log)
-        raise SeedError(f"ngspice {name}.sp failed (exit {result.returncode}){': ' + log[line.start():].splitlines()[0].strip() if line else ''}")
+    error = ERROR.search(log)
+    if result.returncode != 0 or error:
+        first = log[error.start():].splitlines()[0].strip() if error else "no error line"
+        raise SeedError(f"ngspice {name}.sp failed (exit {result.returncode}): {first}")
     return log
 
 
