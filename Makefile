@@ -8,7 +8,8 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := build/layout/bias.mag build/layout/gm.mag
 
-.PHONY: all netlist drawn layout typ corners mc crossings check test signoff clean osc-state
+.PHONY: all netlist drawn layout typ corners mc crossings pulling check test signoff clean osc-state \
+        model-bench model-params logic-bench trim
 
 all: netlist drawn
 
@@ -55,6 +56,37 @@ crossings: netlist drawn
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# The osc bench at codes 0 and 255, each from its own settled state, for the
+# difference between transient and small-signal pulling (benches/pulling.toml).
+pulling: netlist drawn
+	@for corner in tt ss_cold ff_hot; do \
+	  for bench in osc_code0 osc_code255; do \
+	    signoff sim benches/pulling.toml $$bench --corner $$corner --samples 0 --out build/signoff/pulling.$$bench.$$corner || exit 1; \
+	  done; \
+	done
+
+# MODEL AND TRIM LOGIC
+# The model bench makes its parameters at its own corner every time (signoff
+# command bench model). model-params keeps a copy of each corner's for make trim.
+model-bench:
+	$(PYTHON) benches/model_bench.py
+
+MODEL_PARAMS := $(foreach corner,tt ss_cold ff_hot,build/model/params_$(corner).txt)
+
+model-params: $(MODEL_PARAMS)
+
+build/model/params_%.txt: $(CELLS:%=$(NETDIR)/%.spice) $(DRAWN)
+	@mkdir -p build/model
+	signoff sim benches/records.toml model_params --corner $* --samples 0 --out build/signoff/model_params.$*
+	cp build/signoff/model_params.$*/spec/model_params/$*/model_params.txt $@
+
+logic-bench:
+	$(PYTHON) benches/logic_bench.py
+
+PPM ?= 0
+trim: $(MODEL_PARAMS)
+	$(PYTHON) benches/trim_run.py --ppm $(PPM) $(MODEL_PARAMS)
 
 # OWN TESTS
 test:

@@ -42,8 +42,15 @@ op
 let isupply_ua = -i(vsupply) * 1e6
 let vxin = v(XIN)
 let vxout = v(XOUT)
+let bias_vsg = v(VDD) - v(xcore.xbias.PG)
+let bias_vgs = v(xcore.xbias.NG)
 echo "operating point: XIN $&vxin V, XOUT $&vxout V, core supply $&isupply_ua uA"
-if isupply_ua > 100 and vxin > 0.2
+echo "bias_vsg_v = $&bias_vsg"
+echo "bias_vgs_v = $&bias_vgs"
+
+* The false state of the constant-gm loop also draws current and lifts XIN,
+* so the bias diodes must sit in the window that spans the three corners.
+if isupply_ua > 100 and vxin > 0.2 and bias_vsg > 1.0 and bias_vsg < 1.5 and bias_vgs > 0.55 and bias_vgs < 0.95
   let started = 1
 end
 

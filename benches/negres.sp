@@ -48,9 +48,17 @@ op
 let isupply_ua = -i(vsup) * 1e6
 let vxin = v(XIN)
 let vxout = v(XOUT)
+let bias_vsg = v(VDD) - v(xdut.xcore.xbias.PG)
+let bias_vgs = v(xdut.xcore.xbias.NG)
 echo "operating point: XIN $&vxin V, XOUT $&vxout V, macro supply $&isupply_ua uA"
+echo "bias_vsg_v = $&bias_vsg"
+echo "bias_vgs_v = $&bias_vgs"
+* The false state of the constant-gm loop also draws current and lifts XIN
+* (PG near -1 V, 8 mA in the core), so the bias diodes must sit in their
+* window too. It spans the three corners (VSG 1.24 to 1.30 V, VGS 0.72 to
+* 0.75 V at start-up).
 set started = 0
-if isupply_ua > 100 and vxin > 0.2
+if isupply_ua > 100 and vxin > 0.2 and bias_vsg > 1.0 and bias_vsg < 1.5 and bias_vgs > 0.55 and bias_vgs < 0.95
   set started = 1
 end
 

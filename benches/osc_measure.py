@@ -116,6 +116,13 @@ def measure(table):
         raise MeasureError("the crystal current has fewer settled cycles than CLK")
     amplitude = float(np.mean(swings[last]))
 
+    # CRYSTAL DRIVE OVER THE SETTLED CYCLES
+    start = cycle_starts[last][0]
+    settled_span = time >= start
+    span_time, span_imot = time[settled_span], table["imot"][settled_span]
+    square = np.sum(0.5 * (span_imot[1:] ** 2 + span_imot[:-1] ** 2) * np.diff(span_time))
+    drive = RM * square / (span_time[-1] - span_time[0])
+
     return {
         "frequency_hz": frequency,
         "freq_error_ppm": abs(frequency / F_RATED - 1) * 1e6,
@@ -123,6 +130,7 @@ def measure(table):
         "envelope_rate_per_s": rate,
         "settled_rate_per_s": rate_settled,
         "xin_amplitude_v": amplitude,
+        "drive_uw": drive * 1e6,
     }
 
 
@@ -153,6 +161,7 @@ def main(argv):
     print(f"envelope_rate_per_s = {figures['envelope_rate_per_s']:.1f}")
     print(f"settled_rate_per_s = {figures['settled_rate_per_s']:.1f}")
     print(f"xin_amplitude_v = {figures['xin_amplitude_v']:.4f}")
+    print(f"drive_uw = {figures['drive_uw']:.2f}")
     reasons = verdict(figures)
     for reason in reasons:
         print(f"osc_measure: no frequency figure: {reason}")

@@ -1,17 +1,21 @@
 #!/usr/bin/env python3
 """The osc bench for one corner and mismatch seed, started from the seed's own state.
 
-Command bench osc_seed of benches/records.toml (make mc). signoff runs it once for
-each corner and sample, with the seed's models in $SIGNOFF_HEADER and the leaf
-cells in $SIGNOFF_NETLIST. The recorded state (benches/osc_state.spice) is the
-nominal circuit's, and a seed's own offsets move its set point, so 500 cycles
-from that state do not settle a seed. The macro with the seed's mismatch
-therefore first runs SETTLE from the recorded state at a step of T/100; the
-means of the state nodes over its last 40 cycles, with the crystal current's
-amplitude for the kick, become the seed's initial conditions, and the osc deck
-(benches/osc.sp, unchanged but for its state) runs from them and
-benches/osc_measure.py reads its table. Both decks are built alike, so that the
-seed draws the same mismatch in both.
+Command bench osc_seed of benches/records.toml (make mc), and osc_code of
+benches/pulling.toml with --code. signoff runs it once for each corner and
+sample, with the seed's models in $SIGNOFF_HEADER and the leaf cells in
+$SIGNOFF_NETLIST. The recorded state (benches/osc_state.spice) is the nominal
+circuit's at mid code, and a seed's own offsets (or another code) move its set
+point, so 500 cycles from that state do not settle. The macro therefore first
+runs SETTLE from the recorded state at a step of T/100, and then up to
+EXTENSIONS more runs of EXTENSION, each from the state that the last one
+reached, until XIN's mean moved less than MEAN_SHIFT and the crystal current's
+envelope less than the osc bench's settled rate over the last run. The means
+of the state nodes over the last 40 cycles, with the crystal current's
+amplitude for the kick, become the initial conditions of the osc deck
+(benches/osc.sp, unchanged but for its state), and benches/osc_measure.py
+reads its table. Every deck is built alike, so that the seed draws the same
+mismatch in each.
 """
 
 import os
@@ -21,6 +25,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import math  # noqa: E402
+
 import osc_measure  # noqa: E402
 import osc_state  # noqa: E402
 
@@ -33,14 +39,15 @@ OSC_DECK = BENCHES / "osc.sp"
 
 # The amplitude loop's slowest small-signal approach is at ss_cold: after a 1%
 # step of VREF the envelope still moves as exp(-t / 53 us) (loop_step at
-# ss_cold), so a seed whose set point lies 7% from the nominal one should move at
-# about 120 per second after SETTLE and the osc deck's 31 us, against the 300 per
-# second that osc_measure allows. A seed far off also moves XIN's mean, which
-# follows the core current through the feedback resistor with about 74 us, and
-# one seed needs about twice SETTLE (doc/design_notes.md). SETTLE is not longer
-# because the record runs 48 seeds.
-SETTLE = 100e-6                 # s, run of the seed from the recorded state
-MEAN_WINDOW = 2.5e-6            # s, 40 cycles at the end of SETTLE
+# ss_cold). A seed far off also moves XIN's mean, which follows the core
+# current through the feedback resistor with about 74 us, so such a seed needs
+# the extensions (doc/design_notes.md).
+SETTLE = 100e-6                 # s, first run from the recorded state
+EXTENSION = 50e-6               # s, each further run
+EXTENSIONS = 4                  # most further runs
+MEAN_SHIFT = 2e-3               # V, XIN mean moved less than this over the last run
+MEAN_WINDOW = 2.5e-6            # s, 40 cycles
+EARLY = 0.4                     # share of a run at which the envelope's first window ends
 STEP = 0.624e-9                 # s, T/100
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
@@ -82,14 +89,15 @@ def expand(path, seen=()):
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, state, body):
+def deck(title, header, netlist, state, body, code=None):
     """One deck in the order that signoff gives its own runs: models, cells, state, harness, body."""
+    harness = expand(HARNESS)
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
         state,
-        expand(HARNESS),
+        harness if code is None else with_code(harness, code),
         expand(KIT_TC),
         body,
         ".end",
@@ -108,32 +116,80 @@ def osc_body():
     return "\n".join(line for line in lines if not INCLUDE.match(line) and line.strip().lower() != ".end")
 
 
-def settle_body(nodes):
-    """Control block that runs SETTLE and prints each node's mean and the crystal current's amplitude."""
-    start = SETTLE - MEAN_WINDOW
+def settle_body(nodes, duration=SETTLE):
+    """Control block that runs for duration and prints each node's mean and the crystal current's
+    amplitude over its last 40 cycles, and that amplitude over 40 cycles ending at EARLY of the run."""
+    start = duration - MEAN_WINDOW
+    early = EARLY * duration
     saved = " ".join(f"v({node})" for node in nodes)
     lines = [
         ".option method=trap",
         ".control",
         "set num_threads=1",
         f"save i(v.xxtal.vsense) {saved}",
-        f"tran {STEP:.4g} {SETTLE:.4g} 0 {STEP:.4g}",
+        f"tran {STEP:.4g} {duration:.4g} 0 {STEP:.4g}",
     ]
     for node in nodes:
         lines += [
             "let mean_value = -1e9",
-            f"meas tran mean_value avg v({node}) from={start:.6g} to={SETTLE:.6g}",
+            f"meas tran mean_value avg v({node}) from={start:.6g} to={duration:.6g}",
             f'echo "state {node} $&mean_value"',
         ]
     lines += [
-        "let imot_max = -1e9",
-        "let imot_min = 1e9",
-        f"meas tran imot_max max i(v.xxtal.vsense) from={start:.6g} to={SETTLE:.6g}",
-        f"meas tran imot_min min i(v.xxtal.vsense) from={start:.6g} to={SETTLE:.6g}",
-        "let imot_amplitude = (imot_max - imot_min) / 2",
-        'echo "state imot_amplitude $&imot_amplitude"',
-        ".endc",
+        "let mean_value = -1e9",
+        f"meas tran mean_value avg v(xin) from={early - MEAN_WINDOW:.6g} to={early:.6g}",
+        'echo "early xin $&mean_value"',
     ]
+    for name, begin, end in (("state imot_amplitude", start, duration), ("early imot_amplitude", early - MEAN_WINDOW, early)):
+        lines += [
+            "let imot_max = -1e9",
+            "let imot_min = 1e9",
+            f"meas tran imot_max max i(v.xxtal.vsense) from={begin:.6g} to={end:.6g}",
+            f"meas tran imot_min min i(v.xxtal.vsense) from={begin:.6g} to={end:.6g}",
+            "let imot_amplitude = (imot_max - imot_min) / 2",
+            f'echo "{name} $&imot_amplitude"',
+        ]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def drift(log, state, duration):
+    """XIN's mean (V) and the crystal current's amplitude (1/s, as a growth rate) from the early
+    window of a run to its end."""
+    early = {}
+    for name, value in re.findall(r"^early (\S+) (\S+)\s*$", log, re.M):
+        if name in early:
+            raise SeedError(f"early {name} printed twice")
+        try:
+            early[name] = float(value)
+        except ValueError as error:
+            raise SeedError(f"early {name} is not a number: {value}") from error
+    if set(early) != {"xin", "imot_amplitude"}:
+        raise SeedError("the settle run printed no early XIN mean or crystal current amplitude")
+    if not 0 < early["imot_amplitude"] < 0.1 or not -0.5 < early["xin"] < 2.5:
+        raise SeedError("an early value of the settle run is a failed measure")
+    rate = math.log(state["imot_amplitude"] / early["imot_amplitude"]) / ((1 - EARLY) * duration)
+    return state["xin"] - early["xin"], rate
+
+
+def converged(shift, rate):
+    """True once XIN's mean moved less than MEAN_SHIFT and the envelope less than the osc bench allows."""
+    return abs(shift) < MEAN_SHIFT and abs(rate) < osc_measure.SETTLED_RATE
+
+
+def with_code(harness, code):
+    """The harness with its eight CODE pins tied to the levels of code instead of mid code."""
+    lines, tied = [], 0
+    for line in harness.splitlines():
+        match = re.match(r"^(rc(\d) )code_(?:low|high)( CODE\2 .*)$", line)
+        if match:
+            bit = int(match.group(2))
+            level = "code_high" if code >> bit & 1 else "code_low"
+            line = f"{match.group(1)}{level}{match.group(3)}"
+            tied += 1
+        lines.append(line)
+    if tied != 8:
+        raise SeedError(f"the harness ties {tied} CODE pins, expected 8")
     return "\n".join(lines)
 
 
@@ -169,7 +225,16 @@ def ngspice(folder, name, text):
     return log
 
 
-def main():
+def arguments(argv):
+    """The load code of --code N, or None for the harness's mid code."""
+    if len(argv) == 1:
+        return None
+    if len(argv) == 3 and argv[1] == "--code" and argv[2].isdigit() and 0 <= int(argv[2]) <= 255:
+        return int(argv[2])
+    raise SeedError(f"usage: osc_seed.py [--code 0..255], not {' '.join(argv[1:])}")
+
+
+def main(argv=("osc_seed.py",)):
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -178,14 +243,30 @@ def main():
         print(f"osc_seed: {error.args[0]} is not set; run as a signoff command bench", file=sys.stderr)
         return 1
     try:
+        code = arguments(list(argv))
         recorded = STATE.read_text()
         nodes = state_nodes(recorded)
-        title = "dectrimxtal osc_seed"
-        log = ngspice(folder, "settle", deck(f"{title} settle: {SETTLE * 1e6:.0f} us from the recorded state", header, netlist, recorded, settle_body(nodes)))
+        if code is not None:
+            # The banks' off nodes of the recorded state belong to mid code.
+            recorded = "\n".join(line for line in recorded.splitlines() if "xbank" not in line)
+            nodes = [node for node in nodes if "xbank" not in node]
+        title = "dectrimxtal osc_seed" if code is None else f"dectrimxtal osc_seed at code {code}"
+        log = ngspice(folder, "settle", deck(f"{title} settle: {SETTLE * 1e6:.0f} us from the recorded state", header, netlist, recorded, settle_body(nodes, SETTLE), code))
         state = read_state(log, nodes)
+        shift, rate = drift(log, state, SETTLE)
+        print(f"settle run 0: {SETTLE * 1e6:.0f} us, XIN mean {state['xin']:.5f} V (moved {1e3 * shift:+.2f} mV), envelope {rate:.0f}/s")
+        extension = 0
+        while not converged(shift, rate) and extension < EXTENSIONS:
+            extension += 1
+            log = ngspice(folder, f"settle{extension}", deck(f"{title} settle: {EXTENSION * 1e6:.0f} us more, run {extension}", header, netlist, state_lines(state, nodes), settle_body(nodes, EXTENSION), code))
+            state = read_state(log, nodes)
+            shift, rate = drift(log, state, EXTENSION)
+            print(f"settle run {extension}: {EXTENSION * 1e6:.0f} us more, XIN mean {state['xin']:.5f} V (moved {1e3 * shift:+.2f} mV), envelope {rate:.0f}/s")
+        if not converged(shift, rate):
+            print(f"osc_seed: not converged after {EXTENSIONS} extensions; the osc deck runs from the last state")
         own = state_lines(state, nodes)
         (folder / "seed_state.spice").write_text(own + "\n")
-        log = ngspice(folder, "osc", deck(f"{title} osc: the osc deck from the seed's own state", header, netlist, own, osc_body()))
+        log = ngspice(folder, "osc", deck(f"{title} osc: the osc deck from its own state", header, netlist, own, osc_body(), code))
         scale = re.search(r"^res_tc_scale = (\S+)\s*$", log, re.M)
         if not scale:
             raise SeedError("the osc run printed no res_tc_scale")
@@ -199,4 +280,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -3,9 +3,12 @@ dectrimxtal restc: res_xhigh_po temperature coefficient, schematic and drawn
 * The deck's own res_xhigh_po stands for the schematic form and the feedback
 * resistor of gm for the drawn one. With gm unpowered and XOUT at ground the
 * only path from XIN is that resistor, because XIN is a gate. Each resistance
-* is read at the run's temperature and at 25 C, and the ratio is held
-* against the body coefficient of the kit's model card, tc1 = -1.47e-3 -
-* 5e-7 rs and tc2 = 2.7e-6 about 25 C.
+* is read at the run's temperature with the coefficients that kit_tc.spice
+* set, and again with the coefficients of every body cleared, which is the
+* card's value at its own tnom of 25 C whatever the circuit's tnom. The ratio
+* is held against the kit's body coefficient typed in here, tc1 = -1.47e-3 -
+* 5e-7 rs and tc2 = 2.7e-6 about 25 C, so that a shift of the reference
+* temperature (the card's 25 C against ngspice's 27 C) shows as 0.5%.
 
 * DRAWN: GM FEEDBACK RESISTOR
 vdrawn drawn_src 0 -0.2
@@ -28,7 +31,10 @@ op
 let drawn_hot = -0.2 / i(vdrawn_sense)
 let plain_hot = -0.2 / i(vplain_sense)
 let sheet = v(sheet_probe)
-option temp = 25
+foreach kit_tc_body $kit_tc_bodies
+  alter $kit_tc_body tc1 = 0
+  alter $kit_tc_body tc2 = 0
+end
 op
 let drawn_25 = -0.2 / i(vdrawn_sense)
 let plain_25 = -0.2 / i(vplain_sense)

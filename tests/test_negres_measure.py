@@ -19,9 +19,9 @@ def expected_rn(rn):
     return -(v_in - v_out).real
 
 
-def run_negres(tmp_path, rn, rsupply=4000):
+def run_negres(tmp_path, rn, rsupply=4000, vsg=1.25, vgs=0.73):
     """The committed negres deck with the stand-in impedance in place of the macro."""
-    params = {"standin_rn": rn, "standin_rsupply": rsupply}
+    params = {"standin_rn": rn, "standin_rsupply": rsupply, "standin_vsg": vsg, "standin_vgs": vgs}
     return run_on_standin(tmp_path, "negres.sp", STANDIN, params, drop=[KIT_TC, MACRO, KIT_CELLS, r"^\.nodeset .*\n"])
 
 
@@ -46,3 +46,16 @@ def test_supply_current_of_the_stand_in(tmp_path):
 def test_no_figure_without_start_up_current(tmp_path):
     figures, _ = run_negres(tmp_path, 400, rsupply=100e3)
     assert "rn_ohm" not in figures
+
+
+def test_no_figure_from_the_false_state_of_the_bias(tmp_path):
+    # PG at -0.96 V with current drawn and XIN lifted: the state recorded in the design notes.
+    figures, log = run_negres(tmp_path, 400, vsg=1.8 + 0.96)
+    assert "rn_ohm" not in figures, log
+    assert figures["bias_vsg_v"] == pytest.approx(2.76, abs=1e-3)
+
+
+@pytest.mark.parametrize("vsg, vgs", [(0.05, 0.73), (1.25, 0.02), (1.25, 1.3)])
+def test_no_figure_with_a_bias_diode_outside_its_window(tmp_path, vsg, vgs):
+    figures, log = run_negres(tmp_path, 400, vsg=vsg, vgs=vgs)
+    assert "rn_ohm" not in figures, log

@@ -44,6 +44,14 @@ def test_sustained_oscillation_gives_its_frequency_error():
     assert osc_measure.verdict(figures) == []
 
 
+def test_drive_is_rm_times_the_mean_square_current():
+    figures = osc_measure.measure(synthetic())
+    assert figures["drive_uw"] == pytest.approx(osc_measure.RM * 0.9e-3 ** 2 / 2 * 1e6, rel=2e-3)
+    doubled = synthetic()
+    doubled["imot"] = 2 * doubled["imot"]
+    assert osc_measure.measure(doubled)["drive_uw"] == pytest.approx(4 * figures["drive_uw"], rel=1e-3)
+
+
 def test_amplitude_ignores_a_drifting_mean():
     table = synthetic()
     table["xin"] = table["xin"] - 2e4 * table["time"]

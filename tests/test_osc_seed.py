@@ -105,6 +105,67 @@ def test_settle_means_of_a_known_signal(tmp_path):
     assert state["xin"] == pytest.approx(0.45, abs=2e-3)
     assert state["xdut.xregulator.vf"] == pytest.approx(0.8, abs=1e-6)
     assert state["imot_amplitude"] == pytest.approx(1e-3, rel=1e-3)
+    shift, rate = osc_seed.drift(result.stdout, state, osc_seed.SETTLE)
+    assert abs(shift) < 2e-3 and abs(rate) < 50
+
+
+def test_drift_of_a_known_growth(tmp_path):
+    # XIN's mean rises by 10 mV and the current grows at 2,000/s between the early window and the end.
+    rate = 2000.0
+    deck = "\n".join([
+        "osc_seed drift on a known signal",
+        f"bxin xin 0 v = 0.40 + 0.01 * time / {(1 - osc_seed.EARLY) * osc_seed.SETTLE}",
+        "vvf xdut.xregulator.vf 0 0.8",
+        ".subckt sense a",
+        "vsense a 0 0",
+        ".ends",
+        f"bgrow 0 n i = 1m * exp({rate} * time) * sin(2 * pi * 16e6 * time)",
+        "xxtal n sense",
+        osc_seed.settle_body(NODES),
+        ".end",
+    ])
+    (tmp_path / "grow.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "grow.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300, check=False)
+    state = osc_seed.read_state(result.stdout, NODES)
+    shift, measured = osc_seed.drift(result.stdout, state, osc_seed.SETTLE)
+    assert shift == pytest.approx(0.01, rel=0.05)
+    assert measured == pytest.approx(rate, rel=0.05)
+    assert not osc_seed.converged(shift, measured)
+
+
+def test_convergence_needs_both_mean_and_envelope():
+    assert osc_seed.converged(1.5e-3, -250.0)
+    assert not osc_seed.converged(-2.5e-3, 10.0)
+    assert not osc_seed.converged(0.1e-3, 350.0)
+    assert not osc_seed.converged(0.1e-3, -350.0)
+
+
+@pytest.mark.parametrize("log, words", [
+    ("early xin 0.41\n", "no early"),
+    ("early xin 0.41\nearly imot_amplitude -1e+09\n", "failed measure"),
+    ("early xin 0.41\nearly imot_amplitude 1e-3\nearly xin 0.42\n", "twice"),
+    ("early xin 0.4x\nearly imot_amplitude 1e-3\n", "not a number"),
+])
+def test_bad_early_values_fail(log, words):
+    with pytest.raises(osc_seed.SeedError, match=words):
+        osc_seed.drift(log, {"xin": 0.41, "imot_amplitude": 1e-3}, osc_seed.SETTLE)
+
+
+def test_code_ties_each_pin_to_its_bit():
+    harness = osc_seed.expand(osc_seed.HARNESS)
+    tied = osc_seed.with_code(harness, 0b10100001)
+    lines = {line.split()[0]: line.split()[1] for line in tied.splitlines() if line.startswith("rc")}
+    assert [lines[f"rc{bit}"] for bit in range(8)] == ["code_high", "code_low", "code_low", "code_low", "code_low", "code_high", "code_low", "code_high"]
+    with pytest.raises(osc_seed.SeedError, match="ties 0 CODE pins"):
+        osc_seed.with_code("* no code pins\n", 5)
+
+
+@pytest.mark.parametrize("argv", [["x", "--code"], ["x", "--code", "256"], ["x", "--code", "-1"], ["x", "--cod", "5"]])
+def test_bad_code_argument_fails(argv):
+    with pytest.raises(osc_seed.SeedError, match="usage"):
+        osc_seed.arguments(argv)
+    assert osc_seed.arguments(["x", "--code", "255"]) == 255
+    assert osc_seed.arguments(["x"]) is None
 
 
 def test_needs_the_signoff_environment(monkeypatch, capsys):
