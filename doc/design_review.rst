@@ -20,18 +20,18 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - 2
      - A typed trim target of 2,100,324 counts is 4.8 ppm low, so every residual is at least 3.7 ppm.
      - serious
-     - The target is to be a parameter computed from f_rated and the reference period.
-     - Not built yet: trim logic and its logic bench (exact-f_rated case counting 2,100,334 +-1), row ``trim_residual``.
+     - The target is a parameter of ``rtl/dectrimxtal_trim.sv`` computed from F_RATED_HZ and F_REF_HZ, 2,100,334 counts.
+     - ``logic`` bench (``tb/trim_tb.sv``): the case ``rated`` counts a clock at exactly f_rated over full windows, 2,100,334 +-1, and checks the parameter. Row ``trim_residual`` (model bench at every corner).
    * - 3
      - Choosing between the last two kept codes lets a search keeping 106 then 107 end without comparing 107 with 108.
      - serious
-     - The final code and the final code plus one (always the smallest rejected trial) are compared by their stored counts.
-     - Not built yet: logic bench case with the target between two codes, both orders of nearness.
+     - The final code and the final code plus one (always the smallest rejected trial) are compared by their counts. The one of the two that was counted over a short window is counted again over 2^17 periods first.
+     - ``logic`` bench cases ``nearer_lower`` and ``nearer_upper``, with crystal offsets taken from the model's own table so that f_rated lies 3% of a step from each code.
    * - 4
      - Turning a bit on steps both pins and stops CLK inside the count window, so a +25 ppm crystal at tt ends at code 127 instead of 132.
      - serious
      - The logic waits 2^12 reference periods after start and after every code change, and the model carries the same dead time. The off nodes now rest near 0.6 V instead of VDD (case R2-1), so the step should be smaller, but it has not been simulated.
-     - Not built yet: recorded code-step run at ss_cold, logic-bench check that nothing is counted during the wait, row ``trim_residual``.
+     - ``logic`` bench: every window checks that it opened at least 4096 reference periods after the last code change and that the counter read zero throughout the wait (removing the clear from a copy of the logic gave 10 failures). The model holds CLK for clk_gap after each code change. Row ``trim_residual``. The code-step record on transistors is not run yet (``record_code_steps`` in ``signoff/pending``), and the block run that gives clk_gap understates the real gap (``doc/design_notes.md``).
    * - 5
      - A detector referred to ground regulates at 0.57 V because XIN's mean falls as the core goes towards class C.
      - serious
@@ -70,8 +70,8 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - 12
      - The circuit fault that must move a model figure reruns the model bench at every corner, about 18 CPU minutes.
      - moderate
-     - The CPU budget counts it, and the trim searches are to run in Verilator.
-     - Not built yet: the model bench and its fault. CI wall time is recorded in the README.
+     - The trim searches run in Icarus at about 25 CPU-seconds each, because the model's envelope step grows once it has settled. The model bench itself takes about 8 CPU-minutes a corner, over its share (R5-1), so the circuit fault that would rerun it is not built yet.
+     - ``fault_model_circuit`` in ``signoff/pending``. CI time per bench in the README.
    * - R2-1
      - At 1.98 V, code 0 and 0.4 V peak on the pins, an off node biased at VDD swings to 2.38 V, so the 1.8 V switch sees 2.4 V drain to gate every cycle.
      - serious
@@ -186,7 +186,7 @@ Each case below was run or read on the first cut. The runs named in the last col
      - A lower clamp low enough for no seed to steal adds dead zone and overshoot.
      - serious
      - As C9: a small replica rest current, counted in the Rn budget (``negres`` runs with it).
-     - ``rest_steal``, ``negres_mismatch``; the start-up record's peak XIN and drive come with the model.
+     - ``rest_steal`` (16 seeds at every corner), ``negres_mismatch_corners``. The model carries the rest point as the steering curve at the lower clamp and prints the start-up's peak XIN and drive (``model`` bench). The transistor start-up record is not run yet (``record_startup``).
    * - R3-5
      - A tight two-sided clamp on the off nodes burns power and loses tank energy.
      - serious
@@ -232,3 +232,63 @@ The reworked bias and mirror chain (C1) went to one reviewer who had only the sp
      - minor
      - The steal device still takes the whole mirror current at ff_hot (0.21% left). Wiring for 2.6 mA and the overshoot and drive figures belong with the model and its start-up record.
      - ``clamp`` at ff_hot; ``record_startup`` in ``signoff/pending``.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core was read and run after it was signed off: netlists, layout, the osc waveforms at each corner, the pending list and the CI logs of a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R5-1
+     - The extracted core costs 18 CPU-minutes a corner in the osc bench, so the whole specification would need about 250 CPU-minutes.
+     - serious
+     - Each part has a ceiling, and each run's step follows what it measures: the kick run of the model bench uses T/40 (24,649 per second at tt against 24,784 at T/200). The model bench still takes about 8 CPU-minutes a corner against its share of about 6, mostly in the 256-code AC table and the gate sweep.
+     - README table of CPU-minutes per bench. The model bench's excess is listed in ``signoff/pending`` (``model_bench_cpu``).
+   * - R5-2
+     - Seed 1 of ``make mc`` ends its 100 us settle far from its own state, so the osc deck withholds its figure at tt and ff_hot.
+     - moderate
+     - ``benches/osc_seed.py`` adds up to four 50 us runs until XIN's mean moves less than 2 mV and the envelope less than 300 per second within the last run.
+     - ``tests/test_osc_seed.py`` (known drift and growth). The rerun of seed 1 is not finished (``record_mc``).
+   * - R5-3
+     - Drive at mid code is about twice the plan's figure and is not stated.
+     - serious
+     - The osc bench prints ``drive_uw``, and the model prints the drive in steady state at codes 0, 128 and 255 and at the peak of start-up.
+     - ``osc`` (``tests/test_osc_measure.py`` checks the drive on a known sine), ``model`` bench.
+   * - R5-4
+     - Trim and pushing are said to be "at the steady core current" but are taken where the small-signal -Re Zc equals 80 ohm, at a sixth of the oscillation's DC current.
+     - moderate
+     - The method stays. It is named as the effective transconductance of steady oscillation, and the model bench prints the DC core current of that point beside the oscillation's. The model's absolute frequency carries the same offset, which does not enter the residual.
+     - ``trim``, ``pushing``, ``model``. The transient at codes 0 and 255 (``make pulling``) has not finished, so the differences are recorded at code 128 only (``record_pulling``).
+   * - R5-5
+     - negres accepts the false state of the constant-gm loop (PG at -0.96 V, 8 mA).
+     - moderate
+     - negres and core_negres give no figure unless the bias diodes lie in a window (VSG 1.0 to 1.5 V, VGS 0.55 to 0.95 V) that spans the three corners (1.245 to 1.290 V and 0.727 to 0.747 V).
+     - ``tests/test_negres_measure.py`` and ``tests/test_core_negres_measure.py`` (false state and each diode outside its window).
+   * - R5-6
+     - ``restc`` computes its expected value with the same formula as the correction, and a dropped tnom shift passes at 1%.
+     - moderate
+     - The ratio is now taken against the same resistor with every body's coefficient cleared, which is the card's value at its own 25 C, and held to the kit's coefficient typed in. The row is 0.1%.
+     - ``restc``, row ``resistor_tc`` (at most 0.022% at ss_cold and ff_hot).
+   * - R5-7
+     - ``rest_steal`` and ``steal_headroom_mismatch`` ran their seeds at tt only.
+     - moderate
+     - Both rows name the three corners.
+     - The two rows.
+   * - R5-8
+     - The bias draws about 114 uA, three times its budget.
+     - moderate
+     - None now, because the supply row is met with 43% margin (as B1).
+     - ``supply_current`` at tt.
+   * - R5-9
+     - The amplitude overshoots after start-up and recovers only at the crystal's own rate.
+     - serious
+     - The model carries the OTA's clamps and its slew as built and prints the overshoot and the settling time to within 2%. The regulator is not changed yet.
+     - ``model`` bench: overshoot and settling at every corner (README). The transistor start-up record and any regulator change are not done (``record_startup``).

@@ -33,7 +33,7 @@ dectrimxtal is a 16 MHz Pierce crystal oscillator hard macro for SKY130 microcon
 
 ## Results
 
-The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the model, the trim logic and its flow are unmet because those parts are not built yet. The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`).
+The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the trim logic's OpenROAD flow are unmet because the flow is not built yet. The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`). The model and logic rows below were taken from `signoff sim signoff/dectrimxtal.toml model` and `... logic` at each corner on this revision.
 
 | Row | Limit | tt | Worst | Corner of worst | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -52,11 +52,17 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | ota_stability: OTA phase margin | at least 60 deg | 106.5 deg | 100.3 deg | ff_hot | schematic regulator | met |
 | ota_tail_margin: OTA tail vds less vdsat | at least 0.1 V | 0.67 V | 0.41 V | ss_cold | schematic regulator | met |
 | bias_startup: supply ramps and EN toggle | at most 10 us | 0.90 us | 2.02 us | ss_cold | extracted | met |
-| resistor_tc: res_xhigh_po against the kit's coefficient | at most 1% | | 0.015% | | schematic and extracted | met |
+| resistor_tc: res_xhigh_po against the kit's coefficient | at most 0.1% | | 0.022% | ss_cold, 125 C | schematic and extracted | met |
 | switch_stress: capacitor-bank switch voltage | at most 1.98 V | 0.88 V | 0.88 V | ff_hot | schematic | met |
 | steal_headroom: core current left at the upper clamp | at most 0.5% | 0.0015% | 0.20% | ff_hot | extracted core | met |
 | rest_steal: steal current at rest (16 seeds) | at most 2% of I_B | 0.78 to 1.46% | 1.46% | tt | extracted core | met |
 | en_reset: EN low then high, back to start-up current | at most 10 us | 0.89 us | 2.01 us | ss_cold | extracted core | met |
+| trim_residual: after the trim procedure, crystals at -40, 0 and +40 ppm | at most 3 ppm | 0.59 ppm | 0.59 ppm | tt | model | met |
+| startup: 1 uV to 90% of final amplitude, code 255, 80 ohm | at most 3 ms | 0.59 ms | 1.10 ms | ss_cold | model | met |
+| startup_stretch (printed, gates nothing) | at most 1.5 ms | 0.59 ms | 1.10 ms | ss_cold | model | met |
+| amplitude_loop: phase margin of the linearised envelope loop | at least 45 deg | 69.6 deg | 66.4 deg | ss_cold | model | met |
+| model_agreement: envelope growth after a 10 mV kick, 500 cycles | at most 20% | 3.3% | 6.1% | ss_cold | model against extracted core | met |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknowns | 0, 159, 0 | | | RTL in Icarus with the model | met |
 
 At ff_hot the osc bench reads 15.1 ppm, 0.520 mA and 0.395 V, with the envelope moving 79 per second over its last 100 cycles; at ss_cold 54.9 ppm, 0.302 mA and 0.418 V. Until this revision the amplitude loop rang at ff_hot (damping ratio 0.055, period 31 us) and the bench withheld that figure; halving the filter's zero resistor to 0.95 Mohm ended the ring. The loop's answer to a 1% step of VREF is recorded at each corner by `signoff sim benches/records.toml loop_step` (outside CI): the crystal current's envelope turns once and does not swing back at tt and ff_hot (first peak 1.23% at 49 us and 1.50% at 17 us), and approaches its final level without a turn at ss_cold. The attempts are in `doc/design_notes.md`.
 
@@ -67,6 +73,10 @@ Notes on these figures:
 - The extracted core's start-up gm is within 0.3% of the schematic's at every corner (`core_negres` run on both).
 - The frequency error is a magnitude and includes the -20.6 ppm that the trapezoidal rule at a step of T/400 puts on every resonance. The osc bench prints it only if the crystal-current envelope over the last 400 cycles decays slower than Rm/(4 Lm) = 1,420 per second, and, over the last 100 cycles, XIN is within 25% of VREF/3 and the envelope moves less than 300 per second. It starts from the regulated state that `make osc-state` records (`benches/osc_state.spice`), regenerated for this revision on the extracted core.
 - Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current.
+- The model takes its parameters from block simulations made in the same bench at its corner (`benches/model_params.py`): the reactance of all 256 codes where -Re Zc is 80 ohm, Rn and gm against core current at codes 0, 128 and 255, the detector's gain, the OTA, its clamps and the loop filter, and the squarer. Model figures at tt, ss_cold and ff_hot: overshoot after start-up 19.9%, 8.9% and 33.2% (peak XIN 0.49, 0.45 and 0.53 V, settling to 2% in 0.75, 1.41 and 0.64 ms), crystal drive in steady state 26.8, 31.2 and 22.5 uW at code 0, 56.3, 68.1 and 44.9 uW at code 128, and 95.1, 115.7 and 74.2 uW at code 255, and 137, 137 and 132 uW at the peak of start-up. The overshoot is over the 10% design target at tt and ff_hot, and the regulator is not changed yet.
+- Frequency before and after trim: the crystals' tolerance is 40 ppm, which with the code at 128 leaves 62.5, 83.0 and 40.4 ppm of error at tt, ss_cold and ff_hot; the trim leaves 0.59, 0.37 and 0.43 ppm. A search takes 528 ms of test time, over the 0.4 s aimed at, because the upper bits count over 2^15 reference periods and a shorter window would risk the 3 ppm row (`doc/design_notes.md`).
+- The model's frequency at code 128 is -22.5 ppm at tt against -13.6 ppm from the osc bench once its -20.6 ppm trapezoidal shift is removed. The 8.9 ppm is the offset of the small-signal linearisation, which the model shares with the trim bench and which does not enter the residual, because the procedure counts the real frequency.
+- The model's answer to a 1% VREF step peaks at 1.14% after 72 us at tt and 40 us at ff_hot, slower than the loop_step record (49 us and 17 us), and turns at ss_cold where the record does not. The cause is not found yet (`model_loop_step` in `signoff/pending`).
 - Rows beyond the specification's (amplitude, switch stress, steal headroom, rest steal, EN reset, tail margin, resistor coefficient, and the mismatch rows at every corner) are the project's own.
 
 Crossings run once outside CI with `make crossings` (`benches/crossings.toml`, extracted core, no mismatch). Every block works at each of them and meets its rows:
@@ -103,9 +113,11 @@ CI runs `.ci/run`, which installs what it uses, runs that same `make check` and 
 
 `make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` runs the osc bench at every corner and `make mc` with 16 seeds at every corner, each seed from its own state; both print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
 
+`make trim PPM=+25` runs the trim procedure with the real logic on the model against a crystal 25 ppm off with the parameters of every corner, and prints the chosen code, the residual and the test time of each; a PPM outside the range gives the saturated code and a plain message. The parameters come from `make model-params`, which runs the block simulations at each corner (about 8 minutes each on one core) and keeps them in `build/model/`.
+
 Longer records are make targets whose results are committed. `make osc-state` continues each corner's recorded state for 2,400 cycles and rewrites the osc bench's initial conditions. It took about 25 minutes here, the three corners in parallel, and should be rerun, more than once after a large change, whenever the regulated state moves.
 
-`make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (34.2 ppm at tt, 54.9 ppm at ss_cold, 15.1 ppm at ff_hot). `make mc` runs the command bench osc_seed (`benches/osc_seed.py`) for 16 seeds at each corner: each seed first runs 100 us from the recorded state with its own mismatch, and the osc deck then runs from the state that the seed reached. On this revision (`make mc`, 48 seeds, about 3.5 hours on 8 cores, each seed 28 to 45 minutes on one core):
+`make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (34.2 ppm at tt, 54.9 ppm at ss_cold, 15.1 ppm at ff_hot). `make mc` runs the command bench osc_seed (`benches/osc_seed.py`) for 16 seeds at each corner: each seed first runs 100 us from the recorded state with its own mismatch, then up to four more 50 us runs until XIN's mean moves less than 2 mV and the envelope less than 300 per second within the last one, and the osc deck then runs from the state that the seed reached. The table below was made before the extensions were added (`make mc`, 48 seeds, about 3.5 hours on 8 cores, each seed 28 to 45 minutes on one core):
 
 | Corner | Seeds with a figure | freq_error_ppm | idd_ma | XIN amplitude (V) |
 |---|---|---|---|---|
@@ -113,7 +125,7 @@ Longer records are make targets whose results are committed. `make osc-state` co
 | ss_cold | 16 of 16 | 54.01 to 59.84 | 0.223 to 0.344 | 0.353 to 0.445 |
 | ff_hot | 15 of 16 | 13.75 to 17.29 | 0.498 to 0.539 | 0.364 to 0.417 |
 
-Seed 1 gives no figure at tt (its envelope still moves at 890 per second after the 500 cycles, against the 300 that the bench allows) and at ff_hot (2,534 per second); at ss_cold it reads 59.84 ppm, the worst of its corner, with its envelope still moving at 220 per second. Its XIN mean ends the 100 us settle far from the nominal state and returns more slowly than the loop; with a 200 us settle (a copy of the command bench outside the targets) the same seed at tt reads 35.14 ppm. The target keeps 100 us for its run time, and seed 1 stays on the pending list (`record_mc`, and `doc/design_notes.md`). The idd and XIN columns cover the seeds with a figure.
+Seed 1 gives no figure at tt (its envelope still moves at 890 per second after the 500 cycles, against the 300 that the bench allows) and at ff_hot (2,534 per second); at ss_cold it reads 59.84 ppm, the worst of its corner, with its envelope still moving at 220 per second. Its XIN mean ends the 100 us settle far from the nominal state and returns more slowly than the loop; with a 200 us settle (a copy of the command bench outside the targets) the same seed at tt reads 35.14 ppm. The settle now extends until the seed has converged; the rerun of seed 1 with it is not finished, and seed 1 stays on the pending list (`record_mc`, and `doc/design_notes.md`). The idd and XIN columns cover the seeds with a figure.
 
 ## Layout of the repository
 
@@ -125,4 +137,7 @@ Seed 1 gives no figure at tt (its envelope still moves at 890 per second after t
 | benches/ | one ngspice deck per bench, the bench crystal and the osc measurement |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design notes and the layout pictures with their generator |
+| rtl/ | the trim logic, dectrimxtal_trim |
+| model/ | the real-number SystemVerilog model of the macro |
+| tb/ | the trim logic's self-checking testbench around the model, its reset test and the model's figure testbench |
 | tests/ | tests of the project's own measurement code, their cases and the planted faults |

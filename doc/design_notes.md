@@ -64,3 +64,17 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **`make mc` ran its 16 seeds at tt only.** Cause: `signoff sim` with `--samples` and no `--corner` draws the seeds at the typical corner, and every signoff run empties its output folder, so one call could not hold the three corners. Fix: the target calls `signoff sim ... osc --corner C --samples 16 --out build/signoff/mc.C` for each corner and prints each table.
 - **Ten of the sixteen tt seeds of the osc bench gave no frequency figure.** Every seed starts from the nominal circuit's recorded state, and each seed's follower offsets move its set point (XIN 0.381 to 0.428 V against 0.409 V), so its loop is still regulating towards its own state when the bench measures: those ten seeds' envelopes still moved at 323 to 3,045 per second over the last 100 cycles, and their supply currents (0.14 to 0.48 mA) are mid-transient rather than steady. The six that settled read 31.9 to 36.1 ppm (the `make mc` run before its fix, on this revision). At ff_hot (the fixed target's command for that corner) 12 of 16 seeds gave no figure (302 to 3,029 per second) and four read 14.1 to 18.4 ppm. The loop needs about 100 us to settle at tt (`loop_step` first peak at 49 us) and the bench runs 31 us, so 500 cycles from the nominal state do not settle a seed. Fix: each seed now settles from its own state (next note).
 - **With its own state, one seed still did not settle: seed 1 at tt and at ff_hot.** Fix of the note above: `make mc` runs the command bench osc_seed (`benches/osc_seed.py`), which runs the macro with the seed's mismatch for 100 us from the recorded state at T/100, takes the means of the state nodes over its last 40 cycles as that seed's initial conditions and then runs the osc deck from them. The 100 us came from the loop's slowest small-signal approach (`loop_step` at ss_cold, about 53 us). Result (`make mc`): tt 15 of 16 seeds give a figure, 33.98 to 36.31 ppm; ss_cold 16 of 16, 54.01 to 59.84 ppm; ff_hot 15 of 16, 13.75 to 17.29 ppm. Seed 1 gives no figure at tt (envelope still moving at 890 per second, XIN 0.336 V) and at ff_hot (2,534 per second, XIN 0.317 V), and at ss_cold it reads 59.84 ppm with XIN at 0.353 V, the lowest of its corner, while its envelope still moves at 220 per second. Cause, read from its osc tables: seed 1 ends the 100 us with XIN's mean 57 mV (tt) and 76 mV (ff_hot) below the nominal state and climbing back; XIN's mean follows the core current through the feedback resistor, and at tt it moved as exp(-t / 74 us), slower than the loop itself. A seed that far off needs a longer settle: the same seed at tt with a 200 us settle (a copy of the command bench with only its settle time changed, run outside the targets) reads 35.14 ppm, 0.337 mA and 0.405 V with its envelope moving at -30 per second. The target keeps 100 us, because 48 seeds at 200 us would take about two more hours on 8 cores; seed 1 stays listed as a miss (pending `record_mc`).
+
+## Model, trim logic and their benches
+
+- **The code table cost 256 searches.** A full search of the steady point at each code took about 60 AC points at 0.25 to 0.37 s each on the extracted core, because every operating point under noopiter runs gmin stepping. Fix: the gate is searched exactly at codes 0, 32 ... 224 and 255, each search starting from the previous code's gate with a widening bracket and regula falsi, and interpolated in code between them. Each code then gets one AC point. The largest -Re Zc left off 80 ohm is 1.7 ohm at tt, 1.4 ohm at ss_cold and 2.1 ohm at ff_hot (`signoff sim benches/records.toml model_params` at each corner).
+- **The gm sweep read the same gm at every code.** With XIN driven and XOUT held at AC ground the load code does not reach the measurement. Fix: gm is swept once, at code 0, and shared by the three sweep slots.
+- **The steady gate moves by about 1 mV between runs at equal Rn and supply current** (0.874174 V and 0.875285 V at tt, code 128). Cause: near full steal I_steal is 0.97 I_B and the operating point's tolerance shows in the gate. ctot, rn_code and the core current repeat; the gate is good to about 1 mV only, so the model steers through the sweep tables, not through vg_code.
+- **The detector did not settle within a level of its amplitude staircase.** VPK - VRF still moved at the end of each 0.8 us level, because the hold capacitor's sink recovers slowly. Fix: the final value of each level is extrapolated from its last three cycle means (Aitken), and det_tau is fitted to a 0.38 to 0.40 V step. det_tau blends a fast and a slow part (345 ns at tt, 645 ns at ss_cold, 183 ns at ff_hot).
+- **The bench's CLK gap is an edge shift, not a gap.** The squarer with one bank, its pin driven through 400 ohm, loses no cycle when bit 7 steps (2.4 ns at tt). In the macro XIN's mean also recovers through the feedback resistor, which this block run leaves out, so clk_gap understates the real gap. The code-step record on transistors will give the real one.
+- **The kick run's step.** The run measures growth, so it uses T/40: at tt it gives 24,649 per second against 24,784 at T/200 (-0.54%), in 100 CPU-seconds against 376. T/25 was 1.5% off and is not used.
+- **Three Icarus traps while writing the model.** `$fgets` into a string leaves it unchanged at the end of a file, so a loop on its return value read the last line twice; `case` on a string fails at run time; and "\r" in a string literal is not an escape. The model's reader avoids all three and fails on a missing, unknown, duplicated, non-finite or unparsed line.
+- **The first model took 166 s of Icarus time for one trim search.** Cause: a fixed envelope step of a few nanoseconds. Fix: the envelope step is 0.25 us while anything moves and doubles up to 8 us once the change per step is below 1e-6, and any change of EN, CODE or VREF returns it to 0.25 us. A 0.53 s search now takes 20 to 26 s.
+- **A VREF step first showed a false 1% jump within 0.5 us.** Cause: the model applied the new VREF over the whole coarse step that had already elapsed. Fix: each step uses the inputs as they were at its start.
+- **The trim search takes 528 ms, over the 0.4 s aimed at.** A binary search never revisits a decision, so a coarse window's one-count error goes straight into the residual. At 2^15 reference periods one count is 1.9 ppm and the worst residual is about 3 ppm, and at 2^14 it is 3.8 ppm, which no longer guarantees the 3 ppm row. Fix: bits 7 to 1 count over 2^15 periods (scaled by 4), bit 0 and the remeasured neighbour over 2^17, which gives 528.4 ms (393 ms when the search ends at code 255). Shortening it further needs a bounded step back at the end, which is not built.
+- **The model's answer to a 1% VREF step is slower than the transistors'.** In `signoff sim signoff/dectrimxtal.toml model` at each corner the model's envelope peaks at 1.14% after 72 us at tt and 1.14% after 40 us at ff_hot, against 1.23% at 49 us and 1.50% at 17 us in the `loop_step` record; at ss_cold it turns (1.13% at 133 us) where the record approaches without a turn. The times differ by more than 20%, so the linearised loop's phase margin (`loop_pm_deg`) describes a loop about 1.5 to 2.3 times slower than the one built. The cause is not found yet. The two parts that the model leaves out are the likeliest: XIN's mean, which follows the core current through the feedback resistor and reaches the peak follower through its coupling high-pass (the ring notes above show that this path damps the loop), and the detector's slow part, which det_tau blends into one pole. This stays open (pending `model_loop_step`).
