@@ -70,7 +70,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - 12
      - The circuit fault that must move a model figure reruns the model bench at every corner, about 18 CPU minutes.
      - moderate
-     - The trim searches run in Icarus at about 25 CPU-seconds each, because the model's envelope step grows once it has settled. The model bench itself takes about 8 CPU-minutes a corner, over its share (R5-1), so the circuit fault that would rerun it is not built yet.
+     - The trim searches run in Icarus at about 25 CPU-seconds each, because the model's envelope step grows once it has settled. The model bench itself takes about 12 minutes a corner in the clean CI run, over its share (R5-1), so the circuit fault that would rerun it is not built yet.
      - ``fault_model_circuit`` in ``signoff/pending``. CI time per bench in the README.
    * - R2-1
      - At 1.98 V, code 0 and 0.4 V peak on the pins, an off node biased at VDD swings to 2.38 V, so the 1.8 V switch sees 2.4 V drain to gate every cycle.
@@ -250,7 +250,7 @@ The drawn and extracted core was read and run after it was signed off: netlists,
    * - R5-1
      - The extracted core costs 18 CPU-minutes a corner in the osc bench, so the whole specification would need about 250 CPU-minutes.
      - serious
-     - Each part has a ceiling, and each run's step follows what it measures: the kick run of the model bench uses T/40 (24,649 per second at tt against 24,784 at T/200). The model bench still takes about 8 CPU-minutes a corner against its share of about 6, mostly in the 256-code AC table and the gate sweep.
+     - Each part has a ceiling, and each run's step follows what it measures: the kick run of the model bench uses T/40 (24,649 per second at tt against 24,784 at T/200). The model bench still takes about 12 minutes a corner in the clean CI run against its share of about 6, mostly in the 256-code AC table and the gate sweep.
      - README table of CPU-minutes per bench. The model bench's excess is listed in ``signoff/pending`` (``model_bench_cpu``).
    * - R5-2
      - Seed 1 of ``make mc`` ends its 100 us settle far from its own state, so the osc deck withholds its figure at tt and ff_hot.

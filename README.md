@@ -55,7 +55,8 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | resistor_tc: res_xhigh_po against the kit's coefficient | at most 0.1% | | 0.022% | ss_cold, 125 C | schematic and extracted | met |
 | switch_stress: capacitor-bank switch voltage | at most 1.98 V | 0.88 V | 0.88 V | ff_hot | schematic | met |
 | steal_headroom: core current left at the upper clamp | at most 0.5% | 0.0015% | 0.20% | ff_hot | extracted core | met |
-| rest_steal: steal current at rest (16 seeds) | at most 2% of I_B | 0.78 to 1.46% | 1.46% | tt | extracted core | met |
+| steal_headroom_mismatch (16 seeds at every corner) | at most 0.5% | | 0.24% | ff_hot, seed 1 | extracted core | met |
+| rest_steal: steal current at rest (16 seeds at every corner) | at most 2% of I_B | 0.78 to 1.46% | 1.49% | ff_hot, seed 1 | extracted core | met |
 | en_reset: EN low then high, back to start-up current | at most 10 us | 0.89 us | 2.01 us | ss_cold | extracted core | met |
 | trim_residual: after the trim procedure, crystals at -40, 0 and +40 ppm | at most 3 ppm | 0.59 ppm | 0.59 ppm | tt | model | met |
 | startup: 1 uV to 90% of final amplitude, code 255, 80 ohm | at most 3 ms | 0.59 ms | 1.10 ms | ss_cold | model | met |
@@ -109,7 +110,22 @@ The tests, from the schematics through the project's own tests to `signoff run` 
 python3 -m pip install numpy pytest && make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. On a clean clone with an empty HOME, `make check` took 1325 s (22 minutes) on 8 cores and 97 CPU-minutes (95.1 user, 1.6 system), with nothing else running. The three osc corners take about 15 CPU-minutes each and run in parallel, so on 2 cores the run should take about 55 to 65 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
+CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. On a clean clone of 44768ca with an empty HOME, `make check` took 1520 s (25 minutes) on 8 cores and 138 CPU-minutes (134.6 user, 3.3 system), while four record runs of `make mc` and `make pulling` shared the machine. On 2 cores the run should take about 75 to 85 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
+
+The minutes of each bench in that run are below, summed over its corners and seeds. Each run is one ngspice or Icarus process on one core, so its wall time is close to its CPU time, but the shared machine makes every figure somewhat high.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| osc | 3 | 60 |
+| model | 3 | 36 |
+| duty | 51 | 13 |
+| bias_start | 3 | 13 |
+| logic | 1 | 3 |
+| pushing, ota, clamp, negres, trim, lower_clamp, en_reset, stress, restc | 175 | 16 |
+| faults (bias start-up and logic, their benches rerun) | 4 | 4 |
+| core configuration (DRC, LVS, extraction, core_negres) | | under 1 |
+
+The model, the logic bench and the logic fault take about 43 minutes against the 40 that the plan gives this part, and the circuit fault, which would rerun the model bench at three corners, is not built for that reason (`signoff/pending`).
 
 `make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` runs the osc bench at every corner and `make mc` with 16 seeds at every corner, each seed from its own state; both print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
 
