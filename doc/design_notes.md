@@ -78,3 +78,4 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **A VREF step first showed a false 1% jump within 0.5 us.** Cause: the model applied the new VREF over the whole coarse step that had already elapsed. Fix: each step uses the inputs as they were at its start.
 - **The trim search takes 528 ms, over the 0.4 s aimed at.** A binary search never revisits a decision, so a coarse window's one-count error goes straight into the residual. At 2^15 reference periods one count is 1.9 ppm and the worst residual is about 3 ppm, and at 2^14 it is 3.8 ppm, which no longer guarantees the 3 ppm row. Fix: bits 7 to 1 count over 2^15 periods (scaled by 4), bit 0 and the remeasured neighbour over 2^17, which gives 528.4 ms (393 ms when the search ends at code 255). Shortening it further needs a bounded step back at the end, which is not built.
 - **The model's answer to a 1% VREF step is slower than the transistors'.** In `signoff sim signoff/dectrimxtal.toml model` at each corner the model's envelope peaks at 1.14% after 72 us at tt and 1.14% after 40 us at ff_hot, against 1.23% at 49 us and 1.50% at 17 us in the `loop_step` record; at ss_cold it turns (1.13% at 133 us) where the record approaches without a turn. The times differ by more than 20%, so the linearised loop's phase margin (`loop_pm_deg`) describes a loop about 1.5 to 2.3 times slower than the one built. The cause is not found yet. The two parts that the model leaves out are the likeliest: XIN's mean, which follows the core current through the feedback resistor and reaches the peak follower through its coupling high-pass (the ring notes above show that this path damps the loop), and the detector's slow part, which det_tau blends into one pole. This stays open (pending `model_loop_step`).
+- **At code 0 the osc bench found no settled state at tt.** `make pulling` ran the osc bench at code 0 from the mid-code state. After the 100 us settle and four 50 us extensions the crystal current's envelope still moved at about 2,000 to 3,000 per second, and the osc deck withheld its figure at 4,034 per second (`signoff sim benches/pulling.toml osc_code0 --corner tt`). Each extension restarts from node means and a kick, which disturbs the loop again. The loop's own damping at code 0 has not been measured, and the model's loop margin is computed at code 128 only. The case stays open (`record_pulling`). At code 255 the same run settled and read -71.9 ppm after the trapezoidal shift, against -80.2 ppm small-signal.
