@@ -266,7 +266,7 @@ The drawn and extracted core was read and run after it was signed off: netlists,
      - Trim and pushing are said to be "at the steady core current" but are taken where the small-signal -Re Zc equals 80 ohm, at a sixth of the oscillation's DC current.
      - moderate
      - The method stays. It is named as the effective transconductance of steady oscillation, and the model bench prints the DC core current of that point beside the oscillation's. The model's absolute frequency carries the same offset, which does not enter the residual.
-     - ``trim``, ``pushing``, ``model``. The transient at codes 0 and 255 (``make pulling``) has not finished, so the differences are recorded at code 128 only (``record_pulling``).
+     - ``trim``, ``pushing``, ``model``. ``make pulling`` at tt: 8.3 ppm less pull than small-signal at code 255, and no settled figure at code 0. ss_cold and ff_hot are not run (``record_pulling``).
    * - R5-5
      - negres accepts the false state of the constant-gm loop (PG at -0.96 V, 8 mA).
      - moderate
