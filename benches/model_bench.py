@@ -3,7 +3,6 @@
 the trim procedure with the real logic on the model, and the transistor kick run."""
 
 import math
-import os
 import pathlib
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import logic_bench  # noqa: E402
 import model_figures  # noqa: E402
 import model_loop  # noqa: E402
 import model_params  # noqa: E402
+import osc_seed  # noqa: E402
 import trim_run  # noqa: E402
 
 CRYSTALS = (-40.0, 0.0, 40.0)   # ppm, crystal offsets of the trim_residual row
@@ -43,11 +43,9 @@ def worst_residual(results):
 
 def main():
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model_bench: {error.args[0]} is not set; run as a signoff command bench", file=sys.stderr)
+        folder, header, netlist = osc_seed.signoff_environment()
+    except osc_seed.SeedError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
         return 1
     try:
         # BLOCK SIMULATIONS AND KICK RUN

@@ -430,11 +430,9 @@ def transistor_growth(folder, header, netlist, step=KICK_STEP):
 
 def main():
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model_params: {error.args[0]} is not set; run as a signoff command bench", file=sys.stderr)
+        folder, header, netlist = osc_seed.signoff_environment()
+    except osc_seed.SeedError as error:
+        print(f"model_params: {error}", file=sys.stderr)
         return 1
     try:
         make_params(folder, header, netlist)

@@ -18,6 +18,7 @@ reads its table. Every deck is built alike, so that the seed draws the same
 mismatch in each.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -25,8 +26,6 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import math  # noqa: E402
-
 import osc_measure  # noqa: E402
 import osc_state  # noqa: E402
 
@@ -225,6 +224,14 @@ def ngspice(folder, name, text):
     return log
 
 
+def signoff_environment():
+    """The run folder, models header and cell netlist that signoff gives a command bench."""
+    try:
+        return pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise SeedError(f"{error.args[0]} is not set; run as a signoff command bench") from error
+
+
 def arguments(argv):
     """The load code of --code N, or None for the harness's mid code."""
     if len(argv) == 1:
@@ -236,13 +243,7 @@ def arguments(argv):
 
 def main(argv=("osc_seed.py",)):
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"osc_seed: {error.args[0]} is not set; run as a signoff command bench", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = signoff_environment()
         code = arguments(list(argv))
         recorded = STATE.read_text()
         nodes = state_nodes(recorded)

@@ -36,14 +36,14 @@ foreach kit_tc_body $kit_tc_bodies
   alter $kit_tc_body tc2 = 0
 end
 op
-let drawn_25 = -0.2 / i(vdrawn_sense)
-let plain_25 = -0.2 / i(vplain_sense)
+let drawn_bare = -0.2 / i(vdrawn_sense)
+let plain_bare = -0.2 / i(vplain_sense)
 
 let offset = op1.run_celsius - 25
 let tc1 = -1.47e-3 - 5e-7 * op1.sheet
 let expected = 1 + tc1 * offset + 2.7e-6 * offset * offset
-let drawn_ratio = op1.drawn_hot / drawn_25
-let plain_ratio = op1.plain_hot / plain_25
+let drawn_ratio = op1.drawn_hot / drawn_bare
+let plain_ratio = op1.plain_hot / plain_bare
 echo "expected $&expected, drawn $&drawn_ratio ($&op1.drawn_hot ohm), schematic $&plain_ratio ($&op1.plain_hot ohm), rs $&op1.sheet"
 let drawn_error = 100 * abs(drawn_ratio / expected - 1)
 let plain_error = 100 * abs(plain_ratio / expected - 1)
