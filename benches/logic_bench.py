@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -15,6 +16,18 @@ RESET_TB = ROOT / "tb" / "trim_reset_tb.sv"
 
 # The logic bench has no corner, so the model runs on the stand-in parameters.
 PARAMS = ROOT / "tests" / "cases" / "model_params_standin.txt"
+
+# The trim testbench runs on Verilator and the reset test on Icarus, which sees
+# an unknown where two-state Verilator cannot. Neither falls back on the other.
+VERILATOR_OLDEST = (5, 46)   # 5.032 cannot index a string array element of the model
+VERILATOR_FLAGS = [
+    "--binary", "--timing", "--top-module", "trim_tb", "-o", "trim_tb",
+    "--x-assign", "0", "--x-initial", "0",
+    "--no-sched-zero-delay",   # every delay of the testbench and the model is positive
+    "--unroll-count", "1",     # unrolled table checks of the model cost 30 s of compile
+    "-Wno-WIDTH", "-j", "2",
+    "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O1 OBJCACHE=",
+]
 
 CASES = ["rated", "nearer_lower", "nearer_upper", "slow_crystal", "fast_crystal",
          "dead_crystal", "reset_restart"]
@@ -63,7 +76,10 @@ def parse_plan(text):
 
 # SIMULATION
 def run(command, folder, log_name):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not installed") from None
     text = result.stdout + result.stderr
     (folder / log_name).write_text(text)
     if result.returncode != 0:
@@ -72,18 +88,37 @@ def run(command, folder, log_name):
     return text
 
 
+def verilator_version(text):
+    match = re.match(r"Verilator (\d+)\.(\d+)\b", text.strip())
+    if not match:
+        raise BenchError(f"unreadable Verilator version '{text.strip()}'")
+    version = (int(match.group(1)), int(match.group(2)))
+    if version < VERILATOR_OLDEST:
+        raise BenchError(f"Verilator {version[0]}.{version[1]:03d} is older than "
+                         f"{VERILATOR_OLDEST[0]}.{VERILATOR_OLDEST[1]:03d}")
+    return version
+
+
 def compile_trim_tb(folder):
     for source in (RTL, MODEL, TRIM_TB):
         if not source.is_file():
             raise BenchError(f"missing {source}")
-    output = folder / "trim_tb.vvp"
-    run(["iverilog", "-g2012", "-o", str(output), str(TRIM_TB), str(RTL), str(MODEL)],
+    verilator_version(run(["verilator", "--version"], folder, "verilator.version.log"))
+
+    # A fresh build every time, so no object survives from an older source.
+    build = folder / "trim_tb.obj"
+    if build.exists():
+        shutil.rmtree(build)
+    run(["verilator", *VERILATOR_FLAGS, "--Mdir", str(build), str(TRIM_TB), str(RTL), str(MODEL)],
         folder, "trim_tb.compile.log")
-    return output
+    image = build / "trim_tb"
+    if not image.is_file():
+        raise BenchError(f"Verilator left no {image}")
+    return image
 
 
 def run_trim_tb(image, folder, params, case, offset_ppm=None):
-    command = ["vvp", "-n", str(image), f"+params={params}", f"+case={case}"]
+    command = [str(image), f"+params={params}", f"+case={case}"]
     if offset_ppm is not None:
         command.append(f"+offset_ppm={offset_ppm:.6f}")
     return run(command, folder, f"trim_tb.{case}.log")
@@ -122,7 +157,7 @@ def reset_figure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="trim logic bench in Icarus")
+    parser = argparse.ArgumentParser(description="trim logic bench: testbench on Verilator, reset test on Icarus")
     parser.add_argument("--case", action="append", choices=CASES,
                         help="run only these cases of the trim testbench")
     args = parser.parse_args(argv)

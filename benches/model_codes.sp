@@ -1,4 +1,4 @@
-dectrimxtal model_codes: reactance and steady gate at every load code
+dectrimxtal model_codes: steady gate and admittance matrix at the anchor codes
 
 .include ../spice/dectrimxtal.spice
 .include xtal.spice
@@ -39,6 +39,8 @@ xstatic XIN XOUT xtal_static
 xload CLK 0 0 load_supply load_supply clk_buffered sky130_fd_sc_hd__clkbuf_4
 cload clk_buffered 0 20f
 iprobe XOUT XIN dc 0 ac 1
+ixin 0 XIN dc 0 ac 0
+ixout 0 XOUT dc 0 ac 0
 
 .include kit_tc.spice
 
@@ -46,10 +48,11 @@ iprobe XOUT XIN dc 0 ac 1
 set num_threads=1
 
 * The gate is searched exactly at the anchor codes, each search starting from
-* the previous anchor's gate, and every other code takes its gate by linear
-* interpolation between anchors, and so does the supply current, which is
-* taken at the anchors only. Search vectors carry no node names and are
-* all made here, before the first analysis, so that no plot hides or drops them.
+* the previous anchor's gate. At each anchor's gate the macro's admittance
+* matrix between XIN, XOUT and ground is printed, from which the parameter
+* script finds every other code with the load array's own table. Search
+* vectors carry no node names and are all made here, before the first
+* analysis, so that no plot hides or drops them.
 compose anchor_code values 0 32 64 96 128 160 192 224 255
 let f_rated = 16.024278e6
 let rm_target = 80
@@ -73,12 +76,23 @@ let low_rn = 0
 let high_rn = 0
 let width = 0
 let side = 0
-let slot = 0
-let fraction = 0
-let code_value = 0
+let check_code = 127
+let check_anchor = 128
 let reactance = 0
 let xin_magnitude = 0
 let isupply = 0
+let z11_real = 0
+let z11_imag = 0
+let z21_real = 0
+let z21_imag = 0
+let y11_real = 0
+let y11_imag = 0
+let y12_real = 0
+let y12_imag = 0
+let y21_real = 0
+let y21_imag = 0
+let y22_real = 0
+let y22_imag = 0
 
 * FULL STEAL
 op
@@ -218,43 +232,63 @@ while idx < anchors
   let anchor_rn[idx] = rn
   let anchor_isupply[idx] = isupply
   echo "anchor $&case_value gate $&gate rn $&rn isupply $&isupply searches $&count"
+
+  * ADMITTANCE MATRIX
+  * Unit current into XIN, then into XOUT, gives the impedance matrix by
+  * columns. It is inverted here because echo keeps only six digits.
+  alter iprobe acmag = 0
+  alter ixin acmag = 1
+  ac lin 1 $&f_rated $&f_rated
+  let z11_real = real(v(xin))
+  let z11_imag = imag(v(xin))
+  let z21_real = real(v(xout))
+  let z21_imag = imag(v(xout))
+  alter ixin acmag = 0
+  alter ixout acmag = 1
+  ac lin 1 $&f_rated $&f_rated
+  let first_in = z11_real + j(z11_imag)
+  let first_out = z21_real + j(z21_imag)
+  let determinant = first_in * v(xout) - v(xin) * first_out
+  let y11_real = real(v(xout) / determinant)
+  let y11_imag = imag(v(xout) / determinant)
+  let y12_real = real(-v(xin) / determinant)
+  let y12_imag = imag(-v(xin) / determinant)
+  let y21_real = real(-first_out / determinant)
+  let y21_imag = imag(-first_out / determinant)
+  let y22_real = real(first_in / determinant)
+  let y22_imag = imag(first_in / determinant)
+  alter ixout acmag = 0
+  alter iprobe acmag = 1
+  echo "admittance $&case_value $&y11_real $&y11_imag $&y12_real $&y12_imag $&y21_real $&y21_imag $&y22_real $&y22_imag"
+
+  * The check code differs from its anchor in every bit, at the anchor's own
+  * gate, so the script can test that the array adds to the core unchanged.
+  if case_value = check_anchor
+    let bit = (floor(check_code / 1) - 2 * floor(check_code / 2)) * vdd_corner
+    alter vb0 dc = $&bit
+    let bit = (floor(check_code / 2) - 2 * floor(check_code / 4)) * vdd_corner
+    alter vb1 dc = $&bit
+    let bit = (floor(check_code / 4) - 2 * floor(check_code / 8)) * vdd_corner
+    alter vb2 dc = $&bit
+    let bit = (floor(check_code / 8) - 2 * floor(check_code / 16)) * vdd_corner
+    alter vb3 dc = $&bit
+    let bit = (floor(check_code / 16) - 2 * floor(check_code / 32)) * vdd_corner
+    alter vb4 dc = $&bit
+    let bit = (floor(check_code / 32) - 2 * floor(check_code / 64)) * vdd_corner
+    alter vb5 dc = $&bit
+    let bit = (floor(check_code / 64) - 2 * floor(check_code / 128)) * vdd_corner
+    alter vb6 dc = $&bit
+    let bit = (floor(check_code / 128) - 2 * floor(check_code / 256)) * vdd_corner
+    alter vb7 dc = $&bit
+    ac lin 1 $&f_rated $&f_rated
+    let rn = -real(v(xin) - v(xout))
+    let reactance = imag(v(xin) - v(xout))
+    let xin_magnitude = mag(v(xin))
+    echo "check $&check_code anchor $&case_value rn $&rn reactance $&reactance xin $&xin_magnitude"
+  end
   let idx = idx + 1
 end
 
-* EVERY CODE AT ITS INTERPOLATED GATE
-let code_value = 0
-let slot = 0
-while code_value < 256
-  while anchor_code[slot + 1] < code_value
-    let slot = slot + 1
-  end
-  let fraction = (code_value - anchor_code[slot]) / (anchor_code[slot + 1] - anchor_code[slot])
-  let gate = anchor_gate[slot] + fraction * (anchor_gate[slot + 1] - anchor_gate[slot])
-  let isupply = anchor_isupply[slot] + fraction * (anchor_isupply[slot + 1] - anchor_isupply[slot])
-  let bit = (floor(code_value / 1) - 2 * floor(code_value / 2)) * vdd_corner
-  alter vb0 dc = $&bit
-  let bit = (floor(code_value / 2) - 2 * floor(code_value / 4)) * vdd_corner
-  alter vb1 dc = $&bit
-  let bit = (floor(code_value / 4) - 2 * floor(code_value / 8)) * vdd_corner
-  alter vb2 dc = $&bit
-  let bit = (floor(code_value / 8) - 2 * floor(code_value / 16)) * vdd_corner
-  alter vb3 dc = $&bit
-  let bit = (floor(code_value / 16) - 2 * floor(code_value / 32)) * vdd_corner
-  alter vb4 dc = $&bit
-  let bit = (floor(code_value / 32) - 2 * floor(code_value / 64)) * vdd_corner
-  alter vb5 dc = $&bit
-  let bit = (floor(code_value / 64) - 2 * floor(code_value / 128)) * vdd_corner
-  alter vb6 dc = $&bit
-  let bit = (floor(code_value / 128) - 2 * floor(code_value / 256)) * vdd_corner
-  alter vb7 dc = $&bit
-  alter vatest dc = $&gate
-  ac lin 1 $&f_rated $&f_rated
-  let rn = -real(v(xin) - v(xout))
-  let reactance = imag(v(xin) - v(xout))
-  let xin_magnitude = mag(v(xin))
-  echo "code $&code_value gate $&gate rn $&rn reactance $&reactance xin $&xin_magnitude isupply $&isupply"
-  let code_value = code_value + 1
-end
 if search_ok = 1
   echo "model_codes done"
 end

@@ -33,6 +33,8 @@ MIRROR_SHARE = 30 / 31         # core share of the supply current change, gm pfe
 SMALL_STEP = (1.02, 1.10)      # amplitude ratio of the detector's step
 CLK_WINDOW = 0.4e-6            # s, end of each squarer level that is judged
 PLATEAU_CYCLES = 5             # cycles at the end of a detector level
+SWEEP_CODES = (0, 128, 255)    # load codes of the Rn sweep
+MATRIX_OHM = 0.02              # ohm, largest gap between a simulated Zc and the one built from the matrices
 
 NAMES = (
     "vdd", "temp", "lm", "cm", "c0", "rm", "f_rated", "vref",
@@ -44,10 +46,13 @@ NAMES = (
 )
 
 NUMBER = r"([-+0-9.eE]+)"
-CODE_LINE = re.compile(rf"^code (\d+) gate {NUMBER} rn {NUMBER} reactance {NUMBER} xin {NUMBER} isupply {NUMBER}\s*$", re.M)
+MATRIX = " ".join([NUMBER] * 8)
+BANK_LINE = re.compile(rf"^bank (\d+) {NUMBER} {NUMBER}\s*$", re.M)
 ANCHOR_LINE = re.compile(rf"^anchor (\d+) gate {NUMBER} rn {NUMBER} isupply {NUMBER} searches \d+\s*$", re.M)
+ADMITTANCE_LINE = re.compile(rf"^admittance (\d+) {MATRIX}\s*$", re.M)
+CHECK_LINE = re.compile(rf"^check (\d+) anchor (\d+) rn {NUMBER} reactance {NUMBER} xin {NUMBER}\s*$", re.M)
 STEAL_LINE = re.compile(rf"^full_steal isupply {NUMBER}\s*$", re.M)
-SWEEP_LINE = re.compile(rf"^sweep (\d+) (\d+) code (\d+) gate {NUMBER} icore {NUMBER} rn {NUMBER} gm {NUMBER}\s*$", re.M)
+SWEEP_LINE = re.compile(rf"^sweep (\d+) code (\d+) gate {NUMBER} icore {NUMBER} admittance {MATRIX}\s*$", re.M)
 OTA_FIELDS = ("peak_zero", "gm", "gout", "isource", "isink", "vota_low", "vota_high", "filter_r", "filter_c")
 
 
@@ -108,25 +113,100 @@ def check_lines(log, words, patterns):
             raise ParamsError(f"unparsed line: {line}")
 
 
-def parse_codes(log):
-    """The code lines, anchors and full-steal supply current that model_codes prints."""
-    check_lines(log, ("code", "anchor", "full_steal"), (CODE_LINE, ANCHOR_LINE, STEAL_LINE))
-    rows = {}
-    for match in CODE_LINE.finditer(log):
+def matrix(values):
+    """The 2x2 complex matrix whose entries 11, 12, 21 and 22 have the real and imaginary parts in values."""
+    return np.array([complex(values[index], values[index + 1]) for index in range(0, 8, 2)]).reshape(2, 2)
+
+
+def between_pins(admittance):
+    """Zc and V(XIN) for a unit current from XOUT into XIN, from the admittance matrix of XIN and XOUT to ground."""
+    try:
+        voltages = np.linalg.solve(admittance, np.array([1.0, -1.0]))
+    except np.linalg.LinAlgError as error:
+        raise ParamsError("an admittance matrix is singular") from error
+    return complex(voltages[0] - voltages[1]), complex(voltages[0])
+
+
+def with_arrays(core, bank, code):
+    """The macro's admittance matrix at code: the core's with one load array on each pin."""
+    return core + np.diag([bank[code], bank[code]])
+
+
+def parse_bank(log):
+    """The admittance of one load array at each of the 256 codes, as model_bank prints it."""
+    check_lines(log, ("bank",), (BANK_LINE,))
+    bank = {}
+    for match in BANK_LINE.finditer(log):
         code = int(match.group(1))
-        if code in rows:
-            raise ParamsError(f"code {code} printed twice")
-        rows[code] = tuple(number(value) for value in match.groups()[1:])
-    missing = [code for code in range(256) if code not in rows]
+        if code in bank:
+            raise ParamsError(f"array code {code} printed twice")
+        bank[code] = complex(number(match.group(2)), number(match.group(3)))
+    missing = [code for code in range(256) if code not in bank]
     if missing:
-        raise ParamsError(f"{len(missing)} codes missing from the code table, first {missing[0]}")
-    anchors = [(int(match.group(1)),) + tuple(number(value) for value in match.groups()[1:]) for match in ANCHOR_LINE.finditer(log)]
-    if len(anchors) < 2 or anchors[0][0] != 0 or anchors[-1][0] != 255:
-        raise ParamsError("the code table has no anchors at codes 0 and 255")
+        raise ParamsError(f"{len(missing)} codes missing from the array table, first {missing[0]}")
+    if any(bank[code].imag <= 0 for code in range(256)):
+        raise ParamsError("the array is not capacitive at every code")
+    return [bank[code] for code in range(256)]
+
+
+def parse_codes(log):
+    """The anchors (code, gate, Rn, supply current, admittance matrix), the check line and the
+    full-steal supply current that model_codes prints."""
+    check_lines(log, ("anchor", "admittance", "check", "full_steal"), (ANCHOR_LINE, ADMITTANCE_LINE, CHECK_LINE, STEAL_LINE))
+    matrices = {}
+    for match in ADMITTANCE_LINE.finditer(log):
+        code = int(match.group(1))
+        if code in matrices:
+            raise ParamsError(f"anchor {code} has two admittance matrices")
+        matrices[code] = matrix([number(value) for value in match.groups()[1:]])
+    anchors = []
+    for match in ANCHOR_LINE.finditer(log):
+        code = int(match.group(1))
+        if code not in matrices:
+            raise ParamsError(f"anchor {code} has no admittance matrix")
+        anchors.append((code,) + tuple(number(value) for value in match.groups()[1:]) + (matrices.pop(code),))
+    if matrices:
+        raise ParamsError(f"admittance matrix of code {min(matrices)} belongs to no anchor")
+    codes = [anchor[0] for anchor in anchors]
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != 255 or codes != sorted(set(codes)):
+        raise ParamsError("the anchors do not rise from code 0 to code 255")
+    checks = CHECK_LINE.findall(log)
+    if len(checks) != 1 or int(checks[0][1]) not in codes:
+        raise ParamsError("the code table printed no single check line at an anchor")
+    check = (int(checks[0][0]), int(checks[0][1])) + tuple(number(value) for value in checks[0][2:])
     steal = STEAL_LINE.findall(log)
     if len(steal) != 1:
         raise ParamsError("the code table printed no single full-steal supply current")
-    return rows, anchors, number(steal[0])
+    return anchors, check, number(steal[0])
+
+
+def code_rows(anchors, check, bank):
+    """(gate, Rn, reactance, XIN gain, supply current) at every code. The core's admittance matrix is the
+    macro's at each anchor less its two arrays; between anchors it is interpolated in code, as the gate and
+    the supply current are, and the code's own arrays are added back."""
+    cores = {}
+    for code, gate, rn, isupply, admittance in anchors:
+        cores[code] = admittance - np.diag([bank[code], bank[code]])
+        impedance, _ = between_pins(admittance)
+        if abs(-impedance.real - rn) > MATRIX_OHM:
+            raise ParamsError(f"anchor {code}: the matrix gives Rn {-impedance.real:.4f} ohm, the search {rn:.4f} ohm")
+
+    # The check code is simulated at its anchor's gate, so its Zc tests that the arrays add to the core unchanged.
+    check_code, check_anchor, check_rn, check_reactance, check_xin = check
+    impedance, xin = between_pins(with_arrays(cores[check_anchor], bank, check_code))
+    for name, built, simulated in (("Rn", -impedance.real, check_rn), ("reactance", impedance.imag, check_reactance), ("XIN gain", abs(xin), check_xin)):
+        if abs(built - simulated) > MATRIX_OHM:
+            raise ParamsError(f"check code {check_code}: {name} {built:.4f} ohm from the matrices, {simulated:.4f} ohm simulated")
+
+    rows = {}
+    for (low, low_gate, _, low_isupply, _), (high, high_gate, _, high_isupply, _) in zip(anchors, anchors[1:]):
+        for code in range(low, high + 1):
+            fraction = (code - low) / (high - low)
+            core = cores[low] + fraction * (cores[high] - cores[low])
+            impedance, xin = between_pins(with_arrays(core, bank, code))
+            rows[code] = (low_gate + fraction * (high_gate - low_gate), -impedance.real, impedance.imag, abs(xin),
+                          low_isupply + fraction * (high_isupply - low_isupply))
+    return rows
 
 
 def code_table(rows, isupply_steal):
@@ -152,34 +232,42 @@ def code_table(rows, isupply_steal):
 # SWEEPS
 
 def parse_sweep(log):
-    """Slots of the sweep, each a code and its points (gate, core current, Rn, gm) by increasing current."""
+    """The sweep's code and its points (gate, core current, admittance matrix) by increasing current."""
     check_lines(log, ("sweep",), (SWEEP_LINE,))
-    slots = {}
+    points, codes = {}, set()
     for match in SWEEP_LINE.finditer(log):
-        slot, point, code = (int(value) for value in match.groups()[:3])
-        values = tuple(number(value) for value in match.groups()[3:])
-        entry = slots.setdefault(slot, {"code": code, "points": {}})
-        if entry["code"] != code or point in entry["points"]:
-            raise ParamsError(f"sweep slot {slot} point {point} printed twice or with another code")
-        entry["points"][point] = values
-    if not slots or sorted(slots) != list(range(len(slots))):
-        raise ParamsError("the sweep printed no slots, or slots out of order")
-    sizes = {len(entry["points"]) for entry in slots.values()}
-    if len(sizes) != 1 or sizes.pop() < 5:
-        raise ParamsError("the sweep slots differ in size or have fewer than 5 points")
-    result = []
-    for slot in range(len(slots)):
-        points = [slots[slot]["points"][index] for index in sorted(slots[slot]["points"])]
-        if sorted(slots[slot]["points"]) != list(range(len(points))):
-            raise ParamsError(f"sweep slot {slot} misses a point")
-        currents = [point[1] for point in points]
-        if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
-            raise ParamsError(f"sweep slot {slot}: core current does not increase")
-        result.append((slots[slot]["code"], points))
-    codes = [code for code, _ in result]
-    if codes != sorted(set(codes)) or codes[0] != 0 or codes[-1] != 255:
-        raise ParamsError(f"sweep codes {codes} do not rise from 0 to 255")
-    return result
+        point, code = int(match.group(1)), int(match.group(2))
+        if point in points:
+            raise ParamsError(f"sweep point {point} printed twice")
+        values = [number(value) for value in match.groups()[2:]]
+        points[point] = (values[0], values[1], matrix(values[2:]))
+        codes.add(code)
+    if len(points) < 5:
+        raise ParamsError(f"the sweep printed {len(points)} points, need 5")
+    if sorted(points) != list(range(len(points))):
+        raise ParamsError("the sweep misses a point")
+    if len(codes) != 1 or not 0 <= min(codes) <= 255:
+        raise ParamsError(f"the sweep points are at codes {sorted(codes)}, not at one code")
+    ordered = [points[index] for index in range(len(points))]
+    if any(later[1] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+        raise ParamsError("sweep: core current does not increase")
+    if any(later[0] >= earlier[0] for earlier, later in zip(ordered, ordered[1:])):
+        raise ParamsError("sweep: the gate does not fall as the core current rises")
+    return codes.pop(), ordered
+
+
+def sweep_slots(code, points, bank, codes=SWEEP_CODES):
+    """For each code of codes, the points (gate, core current, Rn, gm); gm is Re Y21, which the arrays
+    do not reach, and Rn comes from the core's matrix with that code's arrays."""
+    slots = []
+    for slot_code in codes:
+        rows = []
+        for gate, current, admittance in points:
+            core = admittance - np.diag([bank[code], bank[code]])
+            impedance, _ = between_pins(with_arrays(core, bank, slot_code))
+            rows.append((gate, current, -impedance.real, admittance[1, 0].real))
+        slots.append((slot_code, rows))
+    return slots
 
 
 # OTA
@@ -354,9 +442,10 @@ def make_params(folder, header, netlist):
     vdd = number(os.environ.get("SIGNOFF_VDD", "nan"))
     temp = number(os.environ.get("SIGNOFF_TEMP", "nan"))
 
-    rows, anchors, isupply_steal = parse_codes(run(folder, "model_codes", header, netlist))
-    codes = code_table(rows, isupply_steal)
-    sweeps = parse_sweep(run(folder, "model_sweep", header, netlist))
+    bank = parse_bank(run(folder, "model_bank", header, netlist))
+    anchors, check, isupply_steal = parse_codes(run(folder, "model_codes", header, netlist))
+    codes = code_table(code_rows(anchors, check, bank), isupply_steal)
+    sweeps = sweep_slots(*parse_sweep(run(folder, "model_sweep", header, netlist)), bank)
     ota = parse_ota(run(folder, "model_ota", header, netlist, f".control\nlet vota_level = {codes['vg_code'][128]:.6g}\n.endc"))
     run(folder, "model_detector", header, netlist)
     det_amp, det_dv, det_tau = detector(read_table(folder / "detector.dat", ("time", "xin", "vpk", "vrf", "amplitude")))

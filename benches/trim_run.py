@@ -43,18 +43,19 @@ def corner_of(params_path):
     return stem[len("params_"):] if stem.startswith("params_") else stem
 
 
-def residuals(params_path, folder, offsets):
-    """One search on the model for each crystal offset (ppm)."""
+def residuals(params_path, folder, offsets, image=None):
+    """One search on the model for each crystal offset (ppm), on the given image or a fresh compile."""
     params_path = pathlib.Path(params_path).resolve()
     if not params_path.is_file():
         raise BenchError(f"missing parameter file {params_path}; run make model-params first")
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    image = logic_bench.compile_trim_tb(folder)
+    if image is None:
+        image = logic_bench.compile_trim_tb(folder)
     results = []
     for offset in offsets:
         text = logic_bench.run(
-            ["vvp", "-n", str(image), f"+params={params_path}", "+case=trim", f"+offset_ppm={offset:.6f}"],
+            [str(image), f"+params={params_path}", "+case=trim", f"+offset_ppm={offset:.6f}"],
             folder, f"trim.{corner_of(params_path)}.{offset:+.3f}.log")
         result = parse_trim(text)
         result["offset_ppm"] = float(offset)
@@ -92,9 +93,18 @@ def main(argv=None):
         print(f"trim: missing {', '.join(missing)}; run make model-params first", file=sys.stderr)
         return 1
 
+    # one compile for every corner
+    out = pathlib.Path(args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        image = logic_bench.compile_trim_tb(out)
+    except BenchError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
     for path in args.params:
         try:
-            result = residuals(path, pathlib.Path(args.out) / corner_of(path), [offset])[0]
+            result = residuals(path, out / corner_of(path), [offset], image)[0]
         except BenchError as error:
             print(f"trim: {corner_of(path)}: {error}", file=sys.stderr)
             return 1

@@ -185,10 +185,8 @@ module trim_tb;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "trim_tb needs +case=NAME");
     #1;
 
-    if (case_name == "plan") begin
+    if (case_name == "plan")
       print_plan();
-      $finish;
-    end
 
     // one search for the trim flow, no checks
     else if (case_name == "trim") begin
@@ -200,7 +198,6 @@ module trim_tb;
       $display("trim out_of_range %b", out_of_range);
       $display("trim residual_ppm %.4f", error_hz(code) / real'(F_RATED_HZ) * 1e6);
       $display("trim test_ms %.3f", real'(periods) * 1e-3);
-      $finish;
     end
 
     // own clock at exactly f_rated
@@ -262,8 +259,12 @@ module trim_tb;
     else
       $fatal(1, "unknown case %s", case_name);
 
-    $display("failures %0d", failures);
-    $display("checks %0d", checks);
+    // Under Verilator a process goes on past $finish, so the counts are guarded
+    // here rather than skipped by an earlier $finish.
+    if (case_name != "plan" && case_name != "trim") begin
+      $display("failures %0d", failures);
+      $display("checks %0d", checks);
+    end
     $finish;
   end
 

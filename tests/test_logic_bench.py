@@ -60,6 +60,25 @@ def test_garbled_plan_fails():
         logic_bench.parse_plan(text)
 
 
+def test_verilator_version():
+    assert logic_bench.verilator_version("Verilator 5.046 2026-02-28 rev conda-forge build 0\n") == (5, 46)
+    assert logic_bench.verilator_version("Verilator 6.000") == (6, 0)
+
+
+def test_old_verilator_fails():
+    with pytest.raises(BenchError, match="older than 5.046"):
+        logic_bench.verilator_version("Verilator 5.032 2025-01-01 rev (Debian 5.032-1+b2)")
+    with pytest.raises(BenchError, match="older"):
+        logic_bench.verilator_version("Verilator 4.228 2022-10-01")
+    with pytest.raises(BenchError, match="older"):
+        logic_bench.verilator_version("Verilator 5.5")
+
+
+def test_garbled_verilator_version_fails():
+    with pytest.raises(BenchError, match="unreadable"):
+        logic_bench.verilator_version("verilator: command not understood")
+
+
 # PLANTED FAULT
 # The dead-crystal case is the shortest search; it runs on a copy with and
 # without the patch, so the failures come from the patch alone.
@@ -70,8 +89,10 @@ def copy_project(destination):
     shutil.copy(CASES / "model_params_standin.txt", destination / "tests" / "cases")
 
 
-def bench_on_copy(copy, run_folder):
+def bench_on_copy(copy, run_folder, path=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+    if path is not None:
+        environment["PATH"] = str(path)
     return subprocess.run([sys.executable, str(copy / "benches" / "logic_bench.py"), "--case", "dead_crystal"],
                           cwd=copy, env=environment, capture_output=True, text=True, check=False)
 
@@ -110,3 +131,28 @@ def test_missing_model_fails(tmp_path):
     result = bench_on_copy(tmp_path / "copy", tmp_path / "run")
     assert result.returncode != 0
     assert "missing" in result.stderr and result.stdout == ""
+
+
+def icarus_only(folder):
+    """A PATH with Icarus on it and no Verilator."""
+    folder.mkdir()
+    for tool in ("iverilog", "vvp"):
+        (folder / tool).symlink_to(shutil.which(tool))
+    return folder
+
+
+def test_missing_verilator_fails_without_icarus_fallback(tmp_path):
+    copy_project(tmp_path / "copy")
+    result = bench_on_copy(tmp_path / "copy", tmp_path / "run", icarus_only(tmp_path / "bin"))
+    assert result.returncode != 0
+    assert "verilator is not installed" in result.stderr and result.stdout == ""
+    assert not list((tmp_path / "run").glob("*.vvp"))
+
+
+def test_compile_error_fails(tmp_path):
+    copy_project(tmp_path / "copy")
+    with open(tmp_path / "copy" / "model" / "dectrimxtal_model.sv", "a") as model:
+        model.write("module broken (input logic a;\n")
+    result = bench_on_copy(tmp_path / "copy", tmp_path / "run")
+    assert result.returncode != 0
+    assert "verilator" in result.stderr and "exited with" in result.stderr and result.stdout == ""

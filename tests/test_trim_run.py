@@ -1,4 +1,6 @@
+import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -48,8 +50,12 @@ def test_corner_from_file_name():
     assert trim_run.corner_of("build/model/params_ss_cold.txt") == "ss_cold"
 
 
-def run(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, check=False)
+def run(*arguments, path=None):
+    environment = dict(os.environ)
+    if path is not None:
+        environment["PATH"] = str(path)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, check=False,
+                          env=environment)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -60,3 +66,12 @@ def test_missing_parameter_file_fails(tmp_path):
 def test_ppm_that_is_not_a_number_fails(tmp_path):
     result = run("--ppm", "25ppm", str(CASES / "model_params_standin.txt"))
     assert result.returncode != 0 and "number" in result.stderr
+
+
+def test_missing_verilator_fails(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for tool in ("iverilog", "vvp"):
+        (tools / tool).symlink_to(shutil.which(tool))
+    result = run("--ppm", "+25", "--out", str(tmp_path / "run"), str(CASES / "model_params_standin.txt"), path=tools)
+    assert result.returncode != 0 and "verilator is not installed" in result.stderr and result.stdout == ""
