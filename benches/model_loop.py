@@ -8,6 +8,7 @@ import numpy as np
 SCALARS = (
     "vdd", "temp", "lm", "cm", "c0", "rm", "f_rated", "vref", "det_tau", "ota_gm", "ota_gout",
     "ota_isource", "ota_isink", "vota_low", "vota_high", "filter_r", "filter_c", "clk_min_amp", "clk_gap",
+    "core_eta",
 )
 PER_CODE = ("ctot", "rn_code", "xin_gain", "vg_code", "icore_code")
 PER_POINT = ("sweep_vg", "sweep_icore", "sweep_rn", "sweep_gm")
@@ -129,7 +130,7 @@ def slot_rn(params, slot, current, amplitude):
         gm = float(np.interp(current, currents, gms))
     if current <= 0 or gm <= 0:
         return 0.0
-    fundamental = gm * describing_ratio(amplitude * gm / current)
+    fundamental = gm * describing_ratio(amplitude * gm / (params["core_eta"] * current))
     if fundamental <= gms[0]:
         return rns[0] * fundamental / gms[0]
     return float(np.interp(fundamental, gms, rns))

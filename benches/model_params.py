@@ -14,6 +14,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import osc_measure  # noqa: E402
 import osc_seed  # noqa: E402
 import osc_state  # noqa: E402
+import model_loop  # noqa: E402
+import model_step  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 
@@ -42,7 +44,7 @@ NAMES = (
     "sweep_code", "sweep_vg", "sweep_icore", "sweep_rn", "sweep_gm",
     "det_amp", "det_dv", "det_tau",
     "ota_gm", "ota_gout", "ota_isource", "ota_isink", "vota_low", "vota_high",
-    "filter_r", "filter_c", "clk_min_amp", "clk_gap",
+    "filter_r", "filter_c", "clk_min_amp", "clk_gap", "core_eta",
 )
 
 NUMBER = r"([-+0-9.eE]+)"
@@ -468,6 +470,21 @@ def make_params(folder, header, netlist):
     for name, column in (("sweep_vg", 0), ("sweep_icore", 1), ("sweep_rn", 2), ("sweep_gm", 3)):
         values[name] = {(slot, point): values_[column] for slot, (_, points) in enumerate(sweeps) for point, values_ in enumerate(points)}
 
+    # CORE COMPRESSION IN OSCILLATION
+    tables = {
+        "sweep_code": np.array([code for code, _ in sweeps], dtype=float),
+        "ctot": np.array(codes["ctot"]), "xin_gain": np.array(codes["xin_gain"]),
+        "vota_low": ota["vota_low"], "vota_high": ota["vota_high"],
+    }
+    for name, column in (("sweep_vg", 0), ("sweep_icore", 1), ("sweep_rn", 2), ("sweep_gm", 3)):
+        tables[name] = np.array([[values_[column] for values_ in points] for _, points in sweeps])
+    try:
+        step = model_step.measure(folder, header, netlist, tables)
+    except (model_step.StepError, model_loop.ParamsError) as error:
+        raise ParamsError(f"model_step_core: {error}") from error
+    CPU_SECONDS["model_step_core"] = step["step_cpu_s"]
+    values["core_eta"] = step["core_eta"]
+
     path = folder / "model_params.txt"
     path.write_text(f"# model parameters at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, from benches/model_params.py\n" + format_params(values))
 
@@ -481,6 +498,9 @@ def make_params(folder, header, netlist):
     print(f"det_tau_ns = {det_tau * 1e9:.2f}")
     print(f"clk_min_amp_v = {clk_min_amp:.4f}")
     print(f"clk_gap_ns = {clk_gap * 1e9:.2f}")
+    print(f"core_eta = {step['core_eta']:.4f}")
+    print(f"step_rn_ohm = {step['step_rn_ohm']:.2f}")
+    print(f"step_icore_ua = {step['step_icore_ua']:.1f}")
     return path
 
 

@@ -256,7 +256,7 @@ The drawn and extracted core was read and run after it was signed off: netlists,
      - Seed 1 of ``make mc`` ends its 100 us settle far from its own state, so the osc deck withholds its figure at tt and ff_hot.
      - moderate
      - ``benches/osc_seed.py`` adds up to four 50 us runs until XIN's mean moves less than 2 mV and the envelope less than 300 per second within the last run.
-     - ``tests/test_osc_seed.py`` (known drift and growth). The rerun of seed 1 is not finished (``record_mc``).
+     - ``tests/test_osc_seed.py`` (known drift and growth). Seed 1 reads 35.97 ppm at tt after four extensions and 14.08 ppm at ff_hot after three (``signoff sim benches/records.toml osc_seed --corner C --samples 2``), so every seed of ``make mc`` gives a figure. The other seeds have not been rerun with the extensions.
    * - R5-3
      - Drive at mid code is about twice the plan's figure and is not stated.
      - serious

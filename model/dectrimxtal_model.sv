@@ -30,6 +30,7 @@ module dectrimxtal_model (
   real det_dv [MAX_POINTS];
   real det_tau, ota_gm, ota_gout, ota_isource, ota_isink;
   real vota_low, vota_high, filter_r, filter_c, clk_min_amp, clk_gap;
+  real core_eta;          // compression of the core's fundamental Gm against the exponential device
   int slots, points, det_points;
 
   // OPTIONS
@@ -52,7 +53,7 @@ module dectrimxtal_model (
 
   // PARAMETER FILE
   // Names are numbered by shape: scalars, per code, the slot codes, per sweep point, detector.
-  localparam int SCALARS = 19;
+  localparam int SCALARS = 20;
   localparam int CODE_NAMES = 5;
   localparam int POINT_NAMES = 4;
   localparam int FIRST_CODE = SCALARS;
@@ -88,18 +89,19 @@ module dectrimxtal_model (
       16: return "filter_c";
       17: return "clk_min_amp";
       18: return "clk_gap";
-      19: return "ctot";
-      20: return "rn_code";
-      21: return "xin_gain";
-      22: return "vg_code";
-      23: return "icore_code";
-      24: return "sweep_code";
-      25: return "sweep_vg";
-      26: return "sweep_icore";
-      27: return "sweep_rn";
-      28: return "sweep_gm";
-      29: return "det_amp";
-      30: return "det_dv";
+      19: return "core_eta";
+      20: return "ctot";
+      21: return "rn_code";
+      22: return "xin_gain";
+      23: return "vg_code";
+      24: return "icore_code";
+      25: return "sweep_code";
+      26: return "sweep_vg";
+      27: return "sweep_icore";
+      28: return "sweep_rn";
+      29: return "sweep_gm";
+      30: return "det_amp";
+      31: return "det_dv";
       default: return "";
     endcase
   endfunction
@@ -197,17 +199,18 @@ module dectrimxtal_model (
       16: filter_c = value;
       17: clk_min_amp = value;
       18: clk_gap = value;
-      19: ctot[i] = value;
-      20: rn_code[i] = value;
-      21: xin_gain[i] = value;
-      22: vg_code[i] = value;
-      23: icore_code[i] = value;
-      24: sweep_code[i] = value;
-      25: sweep_vg[i][j] = value;
-      26: sweep_icore[i][j] = value;
-      27: sweep_rn[i][j] = value;
-      28: sweep_gm[i][j] = value;
-      29: det_amp[j] = value;
+      19: core_eta = value;
+      20: ctot[i] = value;
+      21: rn_code[i] = value;
+      22: xin_gain[i] = value;
+      23: vg_code[i] = value;
+      24: icore_code[i] = value;
+      25: sweep_code[i] = value;
+      26: sweep_vg[i][j] = value;
+      27: sweep_icore[i][j] = value;
+      28: sweep_rn[i][j] = value;
+      29: sweep_gm[i][j] = value;
+      30: det_amp[j] = value;
       default: det_dv[j] = value;
     endcase
   endtask
@@ -253,7 +256,7 @@ module dectrimxtal_model (
       if (det_amp[j] <= det_amp[j - 1]) $fatal(1, "%s: det_amp not increasing at point %0d", path, j);
     for (int i = 0; i < 256; i++)
       if (ctot[i] <= 0 || xin_gain[i] <= 0) $fatal(1, "%s: ctot or xin_gain not positive at code %0d", path, i);
-    if (lm <= 0 || cm <= 0 || det_tau <= 0 || filter_c <= 0 || filter_r < 0 || vota_high <= vota_low)
+    if (lm <= 0 || cm <= 0 || det_tau <= 0 || filter_c <= 0 || filter_r < 0 || vota_high <= vota_low || core_eta <= 0)
       $fatal(1, "%s: non-physical scalar", path);
   endtask
 
@@ -359,7 +362,9 @@ module dectrimxtal_model (
       gm = sweep_gm[slot][low] + (sweep_gm[slot][high] - sweep_gm[slot][low]) * share;
     end
     if (current <= 0.0 || gm <= 0.0) return 0.0;
-    fundamental = gm * describing_ratio(amplitude * gm / current);
+    // The drawn core compresses harder than an exponential device, because XOUT reaches triode at
+    // each current peak, so the drive is read against core_eta times the current.
+    fundamental = gm * describing_ratio(amplitude * gm / (core_eta * current));
 
     if (fundamental <= sweep_gm[slot][0]) return sweep_rn[slot][0] * fundamental / sweep_gm[slot][0];
     low = 0;
@@ -531,6 +536,9 @@ module dectrimxtal_model (
           @(wake);
         join_any
         disable fork;
+        // Under Verilator a disabled waiter is freed only when its event fires, and every
+        // disable fork walks all those still held, so wake is fired here to free it at once.
+        ->wake;
       end else #(step * 1e9);
     end
   end

@@ -17,6 +17,13 @@ CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "model_params_standin.txt"
 
 
+@pytest.fixture(scope="module")
+def standin(tmp_path_factory):
+    path = tmp_path_factory.mktemp("standin") / "params.txt"
+    path.write_text(STANDIN.read_text())
+    return path
+
+
 def second_order(zeta, natural, step, stop=400e-6, every=0.5e-6):
     """Envelope of 1 before time 0 and a second-order answer to a step after it."""
     time = np.arange(-50e-6, stop, every)
@@ -116,8 +123,8 @@ def test_phase_margin_of_an_integrator_and_a_pole():
     assert margin == pytest.approx(90 - math.degrees(math.atan(omega / pole)), abs=0.05)
 
 
-def test_loop_at_the_standin_steady_point():
-    params = model_loop.read_params(STANDIN)
+def test_loop_at_the_standin_steady_point(standin):
+    params = model_loop.read_params(standin)
     point = {"xin_amp": 0.4093007496, "icore": 1.432407451e-04, "vota": 0.8348269839}
     terms = model_loop.loop_terms(params, 128, point)
     assert terms["rn_ohm"] == pytest.approx(80.0, abs=0.5)
@@ -154,7 +161,7 @@ def test_missing_name_fails():
 
 # PARAMETER FILE
 def edited(tmp_path, edit):
-    lines = STANDIN.read_text().splitlines()
+    lines = (STANDIN.read_text()).splitlines()
     path = tmp_path / "params.txt"
     path.write_text("\n".join(edit(lines)) + "\n")
     return path
@@ -167,6 +174,7 @@ BAD_FILES = {
     "unknown": lambda lines: lines + ["ota_gain 0 0 40"],
     "short": lambda lines: lines + ["ota_gm 0 0"],
     "missing_code": lambda lines: [line for line in lines if not line.startswith("ctot 77 ")],
+    "missing_eta": lambda lines: [line for line in lines if not line.startswith("core_eta ")],
 }
 
 
@@ -187,7 +195,7 @@ def run_model(binary, *arguments):
     return subprocess.run(["vvp", "-n", str(binary), "+case=kick", *arguments], capture_output=True, text=True, timeout=60, check=False)
 
 
-@pytest.mark.parametrize("name", ["missing", "garbled", "duplicate", "unknown"])
+@pytest.mark.parametrize("name", ["missing", "garbled", "duplicate", "unknown", "missing_eta"])
 def test_model_stops_on_a_bad_file(tmp_path, compiled, name):
     run = run_model(compiled, f"+params={edited(tmp_path, BAD_FILES[name])}")
     assert run.returncode != 0 and "FATAL" in run.stdout + run.stderr
@@ -199,10 +207,19 @@ def test_model_stops_without_params(compiled):
     assert run.returncode != 0 and "needs +params" in run.stdout + run.stderr
 
 
-def test_model_runs_on_the_standin(compiled):
-    run = run_model(compiled, f"+params={STANDIN}", "+start_amp=10e-3")
+def test_model_runs_on_the_standin(compiled, standin):
+    run = run_model(compiled, f"+params={standin}", "+start_amp=10e-3")
     assert run.returncode == 0
     _, traces = model_figures.parse(run.stdout)
     trace = traces["kick_motional"]
     assert trace[0, 1] * 324.2 == pytest.approx(10e-3, rel=0.03)
     assert model_figures.growth_rate(trace[:, 0], trace[:, 1]) == pytest.approx(20300, rel=0.05)
+
+
+def test_core_eta_leaves_small_signals_alone(standin):
+    params = model_loop.read_params(standin)
+    current = 143e-6
+    small = [model_loop.core_rn(dict(params, core_eta=eta), 128, current, 1e-4) for eta in (0.7, 1.0)]
+    large = [model_loop.core_rn(dict(params, core_eta=eta), 128, current, 0.41) for eta in (0.7, 1.0)]
+    assert small[0] == pytest.approx(small[1], rel=1e-3)
+    assert large[0] / large[1] == pytest.approx(0.7, rel=0.05)

@@ -91,6 +91,7 @@ def lines():
         ("vota_low", 0, 0, VOTA_LOW), ("vota_high", 0, 0, VOTA_HIGH),
         ("filter_r", 0, 0, 0.95e6), ("filter_c", 0, 0, 50e-12),
         ("clk_min_amp", 0, 0, 0.05), ("clk_gap", 0, 0, 2e-6),
+        ("core_eta", 0, 0, 1.0),
     ]
     return [f"{name} {i} {j} {value:.9g}" for name, i, j, value in rows]
 

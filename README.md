@@ -141,7 +141,7 @@ Longer records are make targets whose results are committed. `make osc-state` co
 | ss_cold | 16 of 16 | 54.01 to 59.84 | 0.223 to 0.344 | 0.353 to 0.445 |
 | ff_hot | 15 of 16 | 13.75 to 17.29 | 0.498 to 0.539 | 0.364 to 0.417 |
 
-Seed 1 gives no figure at tt (its envelope still moves at 890 per second after the 500 cycles, against the 300 that the bench allows) and at ff_hot (2,534 per second); at ss_cold it reads 59.84 ppm, the worst of its corner, with its envelope still moving at 220 per second. Its XIN mean ends the 100 us settle far from the nominal state and returns more slowly than the loop; with a 200 us settle (a copy of the command bench outside the targets) the same seed at tt reads 35.14 ppm. The settle now extends until the seed has converged. With it, seed 1 at tt reads 35.97 ppm, 0.298 mA and 0.350 V after four extensions (`signoff sim benches/records.toml osc_seed --corner tt --samples 2`). Its rerun at ff_hot is not finished, so `record_mc` stays on the pending list. The idd and XIN columns cover the seeds with a figure.
+Seed 1 gives no figure at tt (its envelope still moves at 890 per second after the 500 cycles, against the 300 that the bench allows) and at ff_hot (2,534 per second); at ss_cold it reads 59.84 ppm, the worst of its corner, with its envelope still moving at 220 per second. Its XIN mean ends the 100 us settle far from the nominal state and returns more slowly than the loop; with a 200 us settle (a copy of the command bench outside the targets) the same seed at tt reads 35.14 ppm. The settle now extends until the seed has converged. With it, seed 1 reads 35.97 ppm, 0.298 mA and 0.350 V at tt after four extensions, and 14.08 ppm, 0.490 mA and 0.335 V at ff_hot after three (`signoff sim benches/records.toml osc_seed --corner C --samples 2`, which also reran seed 2 at ff_hot: 14.18 ppm). Every seed of the 48 now gives a figure. The other 46 seeds were not rerun with the extensions, and the table's ranges do not yet include seed 1's figures at tt and ff_hot.
 
 ## Layout of the repository
 

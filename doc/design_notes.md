@@ -68,14 +68,20 @@ Failures met while designing the first cut, each with its cause and the fix now 
 ## Model, trim logic and their benches
 
 - **The code table cost 256 searches.** A full search of the steady point at each code took about 60 AC points at 0.25 to 0.37 s each on the extracted core, because every operating point under noopiter runs gmin stepping. Fix: the gate is searched exactly at codes 0, 32 ... 224 and 255, each search starting from the previous code's gate with a widening bracket and regula falsi, and interpolated in code between them. Each code then gets one AC point. The largest -Re Zc left off 80 ohm is 1.7 ohm at tt, 1.4 ohm at ss_cold and 2.1 ohm at ff_hot (`signoff sim benches/records.toml model_params` at each corner).
+- **The code table and the Rn sweep still cost 272 CPU-seconds at tt.** Under noopiter every AC point and every point of a DC sweep runs its own gmin stepping (92 gmin runs and 11,697 iterations for a 91-point sweep, against one run and 448 iterations without it). model_codes ran one AC point at each code and model_sweep 361 DC points and 80 AC points. Fix: the load array is simulated alone at all 256 codes (`benches/model_bank.sp`), and each anchor and each sweep point gives the macro's 2x2 admittance matrix between the pins and ground. The core's matrix is the macro's less its two arrays, interpolated in code between anchors, and every code adds its own arrays back. The gate is swept at 20 mV with a 5 mV sweep over the onset. The two decks now take about 60 CPU-seconds, and against the old table at tt the pulling moves by at most 0.005 ppm, rn_code by 0.04 ohm and the sweep's Rn by 0.06 ohm (`signoff sim benches/records.toml model_params --corner tt --samples 0`, and 0.004 ppm and 0.12 ohm at ss_cold). gm is now Re Y21 of the same matrix, equal to the old 1 F coupling figure to six digits where the gate did not move.
+- **The array's bits do not superpose.** Adding single-bit steps misses the measured admittance by 20 fF at code 31 and 57 fF at code 255 (0.24 to 0.29 ppm of pulling). Cause: every set bit's clamp pulls the shared level VB down (0.617 V at code 0, 0.593 V at code 255), and the off nodes' small-signal conductance follows VB. Fix: the array alone is simulated at every code, which costs about 4 s, and the code table checks one code simulated in the macro (code 127 at the gate of anchor 128, where every bit differs) against the one built from the matrices, within 0.02 ohm.
 - **The gm sweep read the same gm at every code.** With XIN driven and XOUT held at AC ground the load code does not reach the measurement. Fix: gm is swept once, at code 0, and shared by the three sweep slots.
-- **The steady gate moves by about 1 mV between runs at equal Rn and supply current** (0.874174 V and 0.875285 V at tt, code 128). Cause: near full steal I_steal is 0.97 I_B and the operating point's tolerance shows in the gate. ctot, rn_code and the core current repeat; the gate is good to about 1 mV only, so the model steers through the sweep tables, not through vg_code.
+- **The steady gate moves by about 1 mV between runs at equal Rn and supply current** (0.874174 V and 0.875285 V at tt, code 128). Cause: the two runs did not use the same ngspice settings. signoff puts a `.spiceinit` in its run folder (HSPICE-compatible mode among others), and the same deck run by hand without it reads 0.88001 V at code 0 against 0.881201 V under signoff. Near full steal I_steal is 0.97 I_B, so a small change of any device current shows in the gate. ctot, rn_code and the core current repeat, and the model steers through the sweep tables, not through vg_code. Scratch runs of the model decks copy that file into their folder.
 - **The detector did not settle within a level of its amplitude staircase.** VPK - VRF still moved at the end of each 0.8 us level, because the hold capacitor's sink recovers slowly. Fix: the final value of each level is extrapolated from its last three cycle means (Aitken), and det_tau is fitted to a 0.38 to 0.40 V step. det_tau blends a fast and a slow part (345 ns at tt, 645 ns at ss_cold, 183 ns at ff_hot).
 - **The bench's CLK gap is an edge shift, not a gap.** The squarer with one bank, its pin driven through 400 ohm, loses no cycle when bit 7 steps (2.4 ns at tt). In the macro XIN's mean also recovers through the feedback resistor, which this block run leaves out, so clk_gap understates the real gap. The code-step record on transistors will give the real one.
 - **The kick run's step.** The run measures growth, so it uses T/40: at tt it gives 24,649 per second against 24,784 at T/200 (-0.54%), in 100 CPU-seconds against 376. T/25 was 1.5% off and is not used.
 - **Three Icarus traps while writing the model.** `$fgets` into a string leaves it unchanged at the end of a file, so a loop on its return value read the last line twice; `case` on a string fails at run time; and "\r" in a string literal is not an escape. The model's reader avoids all three and fails on a missing, unknown, duplicated, non-finite or unparsed line.
 - **The first model took 166 s of Icarus time for one trim search.** Cause: a fixed envelope step of a few nanoseconds. Fix: the envelope step is 0.25 us while anything moves and doubles up to 8 us once the change per step is below 1e-6, and any change of EN, CODE or VREF returns it to 0.25 us. A 0.53 s search now takes 20 to 26 s.
+- **The trim searches took 75 CPU-seconds a corner in Icarus.** The model bench runs at three corners and again for the circuit fault, so every second counts six times. Fix: trim_tb is built once per run folder by Verilator 5 (`--binary --timing`, fixed flags in `benches/logic_bench.py`) and runs all three searches, and the logic bench's cases, from that image. The reset test stays on Icarus, because two-state Verilator cannot see an unknown. A search under Verilator first took 23.6 s, no better than Icarus: each coarse envelope step waits on a timer or the model's wake event and then disables the other, and Verilator keeps every disabled waiter on the event until it fires, so each `disable fork` walked a growing list. The model now fires its wake event after each coarse step, which Icarus ignores. A corner's compile and three searches then take 23 to 27 CPU-seconds against 67 to 77, with the same code, residual, test time and trial counts in every search on the stand-in and on the three corners' parameters, and the same checks and failures in every logic case (`make logic-bench`, `make trim PPM=+25`). Debian's Verilator 5.032 cannot compile the model, so the bench requires 5.046 or later and fails plainly on an older one.
 - **A VREF step first showed a false 1% jump within 0.5 us.** Cause: the model applied the new VREF over the whole coarse step that had already elapsed. Fix: each step uses the inputs as they were at its start.
 - **The trim search takes 528 ms, over the 0.4 s aimed at.** A binary search never revisits a decision, so a coarse window's one-count error goes straight into the residual. At 2^15 reference periods one count is 1.9 ppm and the worst residual is about 3 ppm, and at 2^14 it is 3.8 ppm, which no longer guarantees the 3 ppm row. Fix: bits 7 to 1 count over 2^15 periods (scaled by 4), bit 0 and the remeasured neighbour over 2^17, which gives 528.4 ms (393 ms when the search ends at code 255). Shortening it further needs a bounded step back at the end, which is not built.
-- **The model's answer to a 1% VREF step is slower than the transistors'.** In `signoff sim signoff/dectrimxtal.toml model` at each corner the model's envelope peaks at 1.14% after 72 us at tt and 1.14% after 40 us at ff_hot, against 1.23% at 49 us and 1.50% at 17 us in the `loop_step` record; at ss_cold it turns (1.13% at 133 us) where the record approaches without a turn. The times differ by more than 20%, so the linearised loop's phase margin (`loop_pm_deg`) describes a loop about 1.5 to 2.3 times slower than the one built. The cause is not found yet. The two parts that the model leaves out are the likeliest: XIN's mean, which follows the core current through the feedback resistor and reaches the peak follower through its coupling high-pass (the ring notes above show that this path damps the loop), and the detector's slow part, which det_tau blends into one pole. This stays open (pending `model_loop_step`).
+- **The model's answer to a 1% VREF step is slower than the transistors'.** In `signoff sim signoff/dectrimxtal.toml model` the model's envelope first peaked at 1.14% after 72 us at tt and after 40 us at ff_hot, against 1.23% at 49 us and 1.50% at 17 us in the `loop_step` record, and it turned at ss_cold (1.13% at 133 us) where the record approaches without a turn. To find why, we reran the loop_step deck at each corner with the loop's inner nodes saved (VPK, VRF, VOTA, the filter node, XIN, XOUT and the supply current; about 18 to 22 CPU-minutes a corner, outside the repository's targets) and fed the measured signals through the model's own equations one block at a time, 1 to 5 us after the step. The steering from VOTA to core current agrees within 5% (tt 64.2 uA against 61.1 uA replayed) and the OTA with its filter within 10%. Two parts do not agree.
+  - Core compression. The drawn core compresses harder than the exponential device of the describing function, because XOUT reaches triode at each current peak. The model therefore regulated at 129 uA at ff_hot where the transistors carry about 175 uA, and its Rn rose too steeply with core current. Fix: the model reads the drive against core_eta times the current. core_eta comes from `benches/model_step_core.sp`, 2 us of the macro in oscillation with its gate held at the recorded VOTA, whose Rn is taken from the power into the motional arm (14 to 17 CPU-seconds a corner). It is 0.76, 0.80 and 0.72 at tt, ss_cold and ff_hot. With it the model's steady VOTA is within 1.2 mV of the recorded state at every corner, against 10.7 to 20.8 mV before, and the growth rate after the kick is unchanged (23,830 and 23,755 per second at tt).
+  - The detector also reads the core current. At a fixed crystal current a rise in core current lowers XIN's crest and raises XIN's mean (-0.104 V/mA and +0.146 V/mA in the ff_hot run), and the peak follower sees both. VRF also follows VREF at once with a gain of about 0.84, while the tap reaches the follower only through R4 into C1 (about 2.3 us). One microsecond after the step the transistors' detector error is 2.6 to 2.8 times the model's at every corner. This path is positive feedback around the OTA's proportional gain, and the model leaves it out. In a scratch copy of the model, an instantaneous coupling of -1.6e-4 V/ohm (tt) and -1.2e-4 V/ohm (ff_hot) from the core's net negative resistance to the detector output reproduces the records (1.33% at 49 us and 1.47% at 15.5 us), and it also makes a larger R5 ring, as the ring notes above found. The same scratch model gives a phase margin of about 35 deg at tt, below the specification's 45.
+  - The coupling builds up over about 5 us after a step, and a block simulation that measures it from a settled start needs about 75 CPU-seconds a corner, which the model bench's share does not hold. It is not in the model yet. So `loop_pm_deg` (66.2, 64.1 and 68.9 deg with core_eta) describes a loop slower and better damped than the one built, the amplitude_loop row is met only on that model, and the built loop's margin is likely below the limit. This stays open (pending `model_loop_step`), with the detector coupling in the model and the regulator's damping to follow.
 - **At code 0 the osc bench found no settled state at tt.** `make pulling` ran the osc bench at code 0 from the mid-code state. After the 100 us settle and four 50 us extensions the crystal current's envelope still moved at about 2,000 to 3,000 per second, and the osc deck withheld its figure at 4,034 per second (`signoff sim benches/pulling.toml osc_code0 --corner tt`). Each extension restarts from node means and a kick, which disturbs the loop again. The loop's own damping at code 0 has not been measured, and the model's loop margin is computed at code 128 only. The case stays open (`record_pulling`). At code 255 the same run settled and read -71.9 ppm after the trapezoidal shift, against -80.2 ppm small-signal.
