@@ -70,8 +70,8 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
    * - 12
      - The circuit fault that must move a model figure reruns the model bench at every corner, about 18 CPU minutes.
      - moderate
-     - The trim searches run in Icarus at about 25 CPU-seconds each, because the model's envelope step grows once it has settled. The model bench itself takes about 12 minutes a corner in the clean CI run, over its share (R5-1), so the circuit fault that would rerun it is not built yet.
-     - ``fault_model_circuit`` in ``signoff/pending``. CI time per bench in the README.
+     - The code table and Rn sweep are built from the load array at every code and the macro's admittance matrices at nine anchors, and the trim searches run in Verilator from one build per corner. The model bench takes 4.9 CPU-minutes a corner (``signoff sim signoff/dectrimxtal.toml model`` at each corner, run alone), so the fault's three reruns fit the part's 40 minutes.
+     - Planted fault ``capbank_bit6_double`` (bit 6 of the load array with 128 units), caught by ``trim_residual`` on a patched copy: 22.6 ppm at tt (on the earlier per-code table) and 4.3 ppm at ss_cold (on this one). CI time per bench in the README.
    * - R2-1
      - At 1.98 V, code 0 and 0.4 V peak on the pins, an off node biased at VDD swings to 2.38 V, so the 1.8 V switch sees 2.4 V drain to gate every cycle.
      - serious
@@ -250,8 +250,8 @@ The drawn and extracted core was read and run after it was signed off: netlists,
    * - R5-1
      - The extracted core costs 18 CPU-minutes a corner in the osc bench, so the whole specification would need about 250 CPU-minutes.
      - serious
-     - Each part has a ceiling, and each run's step follows what it measures: the kick run of the model bench uses T/40 (24,649 per second at tt against 24,784 at T/200). The model bench still takes about 12 minutes a corner in the clean CI run against its share of about 6, mostly in the 256-code AC table and the gate sweep.
-     - README table of CPU-minutes per bench. The model bench's excess is listed in ``signoff/pending`` (``model_bench_cpu``).
+     - Each part has a ceiling, and each run's step follows what it measures: the kick run of the model bench uses T/40 (24,649 per second at tt against 24,784 at T/200). The code table and the gate sweep now cost about 60 CPU-seconds a corner instead of 272, the trim searches run in Verilator (23 to 27 CPU-seconds a corner with its build, against 67 to 77 in Icarus), and the model bench takes 4.9 CPU-minutes a corner.
+     - README table of CPU-minutes per bench. The model bench at each corner, run alone: 293, 287 and 292 CPU-seconds at tt, ss_cold and ff_hot.
    * - R5-2
      - Seed 1 of ``make mc`` ends its 100 us settle far from its own state, so the osc deck withholds its figure at tt and ff_hot.
      - moderate
@@ -266,7 +266,7 @@ The drawn and extracted core was read and run after it was signed off: netlists,
      - Trim and pushing are said to be "at the steady core current" but are taken where the small-signal -Re Zc equals 80 ohm, at a sixth of the oscillation's DC current.
      - moderate
      - The method stays. It is named as the effective transconductance of steady oscillation, and the model bench prints the DC core current of that point beside the oscillation's. The model's absolute frequency carries the same offset, which does not enter the residual.
-     - ``trim``, ``pushing``, ``model``. ``make pulling`` at tt: 8.3 ppm less pull than small-signal at code 255, and no settled figure at code 0. ss_cold and ff_hot are not run (``record_pulling``).
+     - ``trim``, ``pushing``, ``model``. ``make pulling``: at code 255 the transient, less its -20.6 ppm trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than small-signal at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm against -80.2, -98.1 and -59.7 ppm), and trim_down keeps 30.2, 48.1 and 9.7 ppm beyond 50 ppm, more than each difference. At code 0 tt gave no settled figure; ss_cold and ff_hot were running at the time of writing (``record_pulling``).
    * - R5-5
      - negres accepts the false state of the constant-gm loop (PG at -0.96 V, 8 mA).
      - moderate

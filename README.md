@@ -59,11 +59,11 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | rest_steal: steal current at rest (16 seeds at every corner) | at most 2% of I_B | 0.78 to 1.46% | 1.49% | ff_hot, seed 1 | extracted core | met |
 | en_reset: EN low then high, back to start-up current | at most 10 us | 0.89 us | 2.01 us | ss_cold | extracted core | met |
 | trim_residual: after the trim procedure, crystals at -40, 0 and +40 ppm | at most 3 ppm | 0.59 ppm | 0.59 ppm | tt | model | met |
-| startup: 1 uV to 90% of final amplitude, code 255, 80 ohm | at most 3 ms | 0.59 ms | 1.10 ms | ss_cold | model | met |
-| startup_stretch (printed, gates nothing) | at most 1.5 ms | 0.59 ms | 1.10 ms | ss_cold | model | met |
-| amplitude_loop: phase margin of the linearised envelope loop | at least 45 deg | 69.6 deg | 66.4 deg | ss_cold | model | met |
-| model_agreement: envelope growth after a 10 mV kick, 500 cycles | at most 20% | 3.3% | 6.1% | ss_cold | model against extracted core | met |
-| logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknowns | 0, 159, 0 | | | RTL in Icarus with the model | met |
+| startup: 1 uV to 90% of final amplitude, code 255, 80 ohm | at most 3 ms | 0.62 ms | 1.24 ms | ss_cold | model | met |
+| startup_stretch (printed, gates nothing) | at most 1.5 ms | 0.62 ms | 1.24 ms | ss_cold | model | met |
+| amplitude_loop: phase margin of the linearised envelope loop | at least 45 deg | 66.2 deg | 64.1 deg | ss_cold | model | met on the model, which is known to be optimistic (below) |
+| model_agreement: envelope growth after a 10 mV kick, 500 cycles | at most 20% | 3.6% | 6.5% | ss_cold | model against extracted core | met |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknowns | 0, 159, 0 | | | RTL with the model in Verilator, reset test in Icarus | met |
 
 At ff_hot the osc bench reads 15.1 ppm, 0.520 mA and 0.395 V, with the envelope moving 79 per second over its last 100 cycles; at ss_cold 54.9 ppm, 0.302 mA and 0.418 V. Until this revision the amplitude loop rang at ff_hot (damping ratio 0.055, period 31 us) and the bench withheld that figure; halving the filter's zero resistor to 0.95 Mohm ended the ring. The loop's answer to a 1% step of VREF is recorded at each corner by `signoff sim benches/records.toml loop_step` (outside CI): the crystal current's envelope turns once and does not swing back at tt and ff_hot (first peak 1.23% at 49 us and 1.50% at 17 us), and approaches its final level without a turn at ss_cold. The attempts are in `doc/design_notes.md`.
 
@@ -73,11 +73,11 @@ Notes on these figures:
 - The start-up supply current of the whole macro printed by negres is 0.59 mA at ss_cold, 1.13 mA at tt and 2.57 mA at ff_hot. The bias draws about 114 uA at tt, over the plan's 35 uA budget, because its pair and mirrors were sized for matching; the supply_current row is met, and the macro misses the 0.30 mA design target.
 - The extracted core's start-up gm is within 0.3% of the schematic's at every corner (`core_negres` run on both).
 - The frequency error is a magnitude and includes the -20.6 ppm that the trapezoidal rule at a step of T/400 puts on every resonance. The osc bench prints it only if the crystal-current envelope over the last 400 cycles decays slower than Rm/(4 Lm) = 1,420 per second, and, over the last 100 cycles, XIN is within 25% of VREF/3 and the envelope moves less than 300 per second. It starts from the regulated state that `make osc-state` records (`benches/osc_state.spice`), regenerated for this revision on the extracted core.
-- Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current.
-- The model takes its parameters from block simulations made in the same bench at its corner (`benches/model_params.py`): the reactance of all 256 codes where -Re Zc is 80 ohm, Rn and gm against core current at codes 0, 128 and 255, the detector's gain, the OTA, its clamps and the loop filter, and the squarer. Model figures at tt, ss_cold and ff_hot: overshoot after start-up 19.9%, 8.9% and 33.2% (peak XIN 0.49, 0.45 and 0.53 V, settling to 2% in 0.75, 1.41 and 0.64 ms), crystal drive in steady state 26.8, 31.2 and 22.5 uW at code 0, 56.3, 68.1 and 44.9 uW at code 128, and 95.1, 115.7 and 74.2 uW at code 255, and 137, 137 and 132 uW at the peak of start-up. The overshoot is over the 10% design target at tt and ff_hot, and the regulator is not changed yet.
-- Frequency before and after trim: the crystals' tolerance is 40 ppm, which with the code at 128 leaves 62.5, 83.0 and 40.4 ppm of error at tt, ss_cold and ff_hot; the trim leaves 0.59, 0.37 and 0.43 ppm. A search takes 528 ms of test time, over the 0.4 s aimed at, because the upper bits count over 2^15 reference periods and a shorter window would risk the 3 ppm row (`doc/design_notes.md`).
+- Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current. The DC core current at that point (about 31 uA at code 128) is a sixth of the oscillation's, because the point stands for the core's effective transconductance in steady oscillation. `make pulling` runs the osc bench at codes 0 and 255 to check it. At code 255 the transient, less its trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than the small-signal figure at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm), which trim_down's margins beyond 50 ppm cover. At code 0 the tt run gave no settled figure (`record_pulling`).
+- The model takes its parameters from block simulations made in the same bench at its corner (`benches/model_params.py`): the load array alone at all 256 codes and the macro's admittance matrix between the pins at nine anchor codes, from which the reactance of every code is built where -Re Zc is 80 ohm, Rn and gm against core current at codes 0, 128 and 255, the detector's gain, the OTA, its clamps and the loop filter, the squarer, and the core's compression in oscillation (core_eta 0.76, 0.80 and 0.72 at tt, ss_cold and ff_hot). Model figures at tt, ss_cold and ff_hot: overshoot after start-up 16.6%, 5.5% and 29.5% (peak XIN 0.48, 0.43 and 0.52 V, settling to 2% in 0.80, 1.65 and 0.64 ms), crystal drive in steady state 26.7, 31.0 and 22.4 uW at code 0, 56.0, 67.5 and 44.8 uW at code 128, and 94.4, 113.3 and 73.9 uW at code 255, and 128, 126 and 124 uW at the peak of start-up. The overshoot is over the 10% design target at tt and ff_hot, and the regulator is not changed yet.
+- Frequency before and after trim: the crystals' tolerance is 40 ppm, which with the code at 128 leaves 62.5, 83.0 and 40.4 ppm of error at tt, ss_cold and ff_hot; the trim leaves 0.59, 0.37 and 0.43 ppm. `make trim PPM=+25` on the parameters of this revision chooses codes 132, 99 and 174 and leaves +0.14, +0.39 and +0.10 ppm. A search takes 528 ms of test time, over the 0.4 s aimed at, because the upper bits count over 2^15 reference periods and a shorter window would risk the 3 ppm row (`doc/design_notes.md`).
 - The model's frequency at code 128 is -22.5 ppm at tt against -13.6 ppm from the osc bench once its -20.6 ppm trapezoidal shift is removed. The 8.9 ppm is the offset of the small-signal linearisation, which the model shares with the trim bench and which does not enter the residual, because the procedure counts the real frequency.
-- The model's answer to a 1% VREF step peaks at 1.14% after 72 us at tt and 40 us at ff_hot, slower than the loop_step record (49 us and 17 us), and turns at ss_cold where the record does not. The cause is not found yet (`model_loop_step` in `signoff/pending`).
+- The model's answer to a 1% VREF step peaks at 1.16% after 85.5 us at tt and 48.5 us at ff_hot, slower than the loop_step record (1.23% at 49 us and 1.50% at 17 us), and turns at ss_cold where the record does not. The cause is found: in the transistors the peak detector also reads the core current, because XIN's crest and mean move with it, and this positive feedback around the OTA is not in the model. A scratch copy of the model with that coupling reproduces the record and gives about 35 deg of phase margin at tt, so the amplitude_loop figure above is optimistic and the built loop's margin is likely below 45 deg (`model_loop_step` in `signoff/pending`, `doc/design_notes.md`).
 - Rows beyond the specification's (amplitude, switch stress, steal headroom, rest steal, EN reset, tail margin, resistor coefficient, and the mismatch rows at every corner) are the project's own.
 
 Crossings run once outside CI with `make crossings` (`benches/crossings.toml`, extracted core, no mismatch). Every block works at each of them and meets its rows:
@@ -112,7 +112,7 @@ python3 -m pip install numpy pytest && make check
 
 CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. On a clean clone of 44768ca with an empty HOME, `make check` took 1520 s (25 minutes) on 8 cores and 138 CPU-minutes (134.6 user, 3.3 system), while four record runs of `make mc` and `make pulling` shared the machine. On 2 cores the run should take about 75 to 85 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
 
-The minutes of each bench in that run are below, summed over its corners and seeds. Each run is one ngspice or Icarus process on one core, so its wall time is close to its CPU time, but the shared machine makes every figure somewhat high.
+The minutes of each bench in that run are below, summed over its corners and seeds. Each run is one ngspice, Icarus or Verilator process on one core, so its wall time is close to its CPU time, but the shared machine makes every figure somewhat high.
 
 | Bench | Runs | Minutes |
 |---|---|---|
@@ -129,7 +129,7 @@ The model, the logic bench and the logic fault take about 43 minutes against the
 
 `make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` runs the osc bench at every corner and `make mc` with 16 seeds at every corner, each seed from its own state; both print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
 
-`make trim PPM=+25` runs the trim procedure with the real logic on the model against a crystal 25 ppm off with the parameters of every corner, and prints the chosen code, the residual and the test time of each; a PPM outside the range gives the saturated code and a plain message. The parameters come from `make model-params`, which runs the block simulations at each corner (about 8 minutes each on one core) and keeps them in `build/model/`.
+`make trim PPM=+25` runs the trim procedure with the real logic on the model against a crystal 25 ppm off with the parameters of every corner, and prints the chosen code, the residual and the test time of each; a PPM outside the range gives the saturated code and a plain message. The parameters come from `make model-params`, which runs the block simulations at each corner (about 4.5 minutes each on one core) and keeps them in `build/model/`.
 
 Longer records are make targets whose results are committed. `make osc-state` continues each corner's recorded state for 2,400 cycles and rewrites the osc bench's initial conditions. It took about 25 minutes here, the three corners in parallel, and should be rerun, more than once after a large change, whenever the regulated state moves.
 
