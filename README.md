@@ -73,7 +73,7 @@ Notes on these figures:
 - The start-up supply current of the whole macro printed by negres is 0.59 mA at ss_cold, 1.13 mA at tt and 2.57 mA at ff_hot. The bias draws about 114 uA at tt, over the plan's 35 uA budget, because its pair and mirrors were sized for matching; the supply_current row is met, and the macro misses the 0.30 mA design target.
 - The extracted core's start-up gm is within 0.3% of the schematic's at every corner (`core_negres` run on both).
 - The frequency error is a magnitude and includes the -20.6 ppm that the trapezoidal rule at a step of T/400 puts on every resonance. The osc bench prints it only if the crystal-current envelope over the last 400 cycles decays slower than Rm/(4 Lm) = 1,420 per second, and, over the last 100 cycles, XIN is within 25% of VREF/3 and the envelope moves less than 300 per second. It starts from the regulated state that `make osc-state` records (`benches/osc_state.spice`), regenerated for this revision on the extracted core.
-- Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current. The DC core current at that point (about 31 uA at code 128) is a sixth of the oscillation's, because the point stands for the core's effective transconductance in steady oscillation. `make pulling` runs the osc bench at codes 0 and 255 to check it. At code 255 the transient, less its trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than the small-signal figure at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm), which trim_down's margins beyond 50 ppm cover. At code 0 the tt run gave no settled figure (`record_pulling`).
+- Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current. The DC core current at that point (about 31 uA at code 128) is a sixth of the oscillation's, because the point stands for the core's effective transconductance in steady oscillation. `make pulling` runs the osc bench at codes 0 and 255 to check it. At code 255 the transient, less its trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than the small-signal figure at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm), which trim_down's margins beyond 50 ppm cover. At code 0 no corner settled (`record_pulling`).
 - The model takes its parameters from block simulations made in the same bench at its corner (`benches/model_params.py`): the load array alone at all 256 codes and the macro's admittance matrix between the pins at nine anchor codes, from which the reactance of every code is built where -Re Zc is 80 ohm, Rn and gm against core current at codes 0, 128 and 255, the detector's gain, the OTA, its clamps and the loop filter, the squarer, and the core's compression in oscillation (core_eta 0.76, 0.80 and 0.72 at tt, ss_cold and ff_hot). Model figures at tt, ss_cold and ff_hot: overshoot after start-up 16.6%, 5.5% and 29.5% (peak XIN 0.48, 0.43 and 0.52 V, settling to 2% in 0.80, 1.65 and 0.64 ms), crystal drive in steady state 26.7, 31.0 and 22.4 uW at code 0, 56.0, 67.5 and 44.8 uW at code 128, and 94.4, 113.3 and 73.9 uW at code 255, and 128, 126 and 124 uW at the peak of start-up. The overshoot is over the 10% design target at tt and ff_hot, and the regulator is not changed yet.
 - Frequency before and after trim: the crystals' tolerance is 40 ppm, which with the code at 128 leaves 62.5, 83.0 and 40.4 ppm of error at tt, ss_cold and ff_hot; the trim leaves 0.59, 0.37 and 0.43 ppm. `make trim PPM=+25` on the parameters of this revision chooses codes 132, 99 and 174 and leaves +0.14, +0.39 and +0.10 ppm. A search takes 528 ms of test time, over the 0.4 s aimed at, because the upper bits count over 2^15 reference periods and a shorter window would risk the 3 ppm row (`doc/design_notes.md`).
 - The model's frequency at code 128 is -22.5 ppm at tt against -13.6 ppm from the osc bench once its -20.6 ppm trapezoidal shift is removed. The 8.9 ppm is the offset of the small-signal linearisation, which the model shares with the trim bench and which does not enter the residual, because the procedure counts the real frequency.

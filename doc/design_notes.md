@@ -84,4 +84,4 @@ Failures met while designing the first cut, each with its cause and the fix now 
   - Core compression. The drawn core compresses harder than the exponential device of the describing function, because XOUT reaches triode at each current peak. The model therefore regulated at 129 uA at ff_hot where the transistors carry about 175 uA, and its Rn rose too steeply with core current. Fix: the model reads the drive against core_eta times the current. core_eta comes from `benches/model_step_core.sp`, 2 us of the macro in oscillation with its gate held at the recorded VOTA, whose Rn is taken from the power into the motional arm (14 to 17 CPU-seconds a corner). It is 0.76, 0.80 and 0.72 at tt, ss_cold and ff_hot. With it the model's steady VOTA is within 1.2 mV of the recorded state at every corner, against 10.7 to 20.8 mV before, and the growth rate after the kick is unchanged (23,830 and 23,755 per second at tt).
   - The detector also reads the core current. At a fixed crystal current a rise in core current lowers XIN's crest and raises XIN's mean (-0.104 V/mA and +0.146 V/mA in the ff_hot run), and the peak follower sees both. VRF also follows VREF at once with a gain of about 0.84, while the tap reaches the follower only through R4 into C1 (about 2.3 us). One microsecond after the step the transistors' detector error is 2.6 to 2.8 times the model's at every corner. This path is positive feedback around the OTA's proportional gain, and the model leaves it out. In a scratch copy of the model, an instantaneous coupling of -1.6e-4 V/ohm (tt) and -1.2e-4 V/ohm (ff_hot) from the core's net negative resistance to the detector output reproduces the records (1.33% at 49 us and 1.47% at 15.5 us), and it also makes a larger R5 ring, as the ring notes above found. The same scratch model gives a phase margin of about 35 deg at tt, below the specification's 45.
   - The coupling builds up over about 5 us after a step, and a block simulation that measures it from a settled start needs about 75 CPU-seconds a corner, which the model bench's share does not hold. It is not in the model yet. So `loop_pm_deg` (66.2, 64.1 and 68.9 deg with core_eta) describes a loop slower and better damped than the one built, the amplitude_loop row is met only on that model, and the built loop's margin is likely below the limit. This stays open (pending `model_loop_step`), with the detector coupling in the model and the regulator's damping to follow.
-- **At code 0 the osc bench found no settled state at tt.** `make pulling` ran the osc bench at code 0 from the mid-code state. After the 100 us settle and four 50 us extensions the crystal current's envelope still moved at about 2,000 to 3,000 per second, and the osc deck withheld its figure at 4,034 per second (`signoff sim benches/pulling.toml osc_code0 --corner tt`). Each extension restarts from node means and a kick, which disturbs the loop again. The loop's own damping at code 0 has not been measured, and the model's loop margin is computed at code 128 only. The case stays open (`record_pulling`). At code 255 the same run settled and read -71.9 ppm after the trapezoidal shift, against -80.2 ppm small-signal.
+- **At code 0 the osc bench found no settled state at any corner.** `make pulling` ran the osc bench at code 0 from the mid-code state. After the 100 us settle and four 50 us extensions the crystal current's envelope still moved at about 2,000 to 3,000 per second, and the osc deck withheld its figure at 4,034 per second (`signoff sim benches/pulling.toml osc_code0 --corner tt`). Each extension restarts from node means and a kick, which disturbs the loop again. The loop's own damping at code 0 has not been measured, and the model's loop margin is computed at code 128 only. The case stays open (`record_pulling`). At code 255 the same run settled and read -71.9 ppm after the trapezoidal shift, against -80.2 ppm small-signal. The same runs at ss_cold and ff_hot (`signoff sim benches/pulling.toml osc_code0 --corner C`) also gave no figure: the envelope moved at 1,852 and -3,138 per second over the osc deck's last 100 cycles, and at ff_hot XIN's mean swung by about 100 mV from one extension to the next (0.32, 0.50, 0.36 and 0.50 V). This looks like a slow oscillation of the amplitude loop at code 0 rather than a slow approach, which agrees with the scratch model of the note above: with the detector's coupling to the core current, the model at ff_hot and code 0 falls into a slow limit cycle.
