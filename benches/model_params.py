@@ -261,11 +261,11 @@ def parse_sweep(log):
 def sweep_slots(code, points, bank, codes=SWEEP_CODES):
     """For each code of codes, the points (gate, core current, Rn, gm); gm is Re Y21, which the arrays
     do not reach, and Rn comes from the core's matrix with that code's arrays."""
+    cores = [admittance - np.diag([bank[code], bank[code]]) for _, _, admittance in points]
     slots = []
     for slot_code in codes:
         rows = []
-        for gate, current, admittance in points:
-            core = admittance - np.diag([bank[code], bank[code]])
+        for (gate, current, admittance), core in zip(points, cores):
             impedance, _ = between_pins(with_arrays(core, bank, slot_code))
             rows.append((gate, current, -impedance.real, admittance[1, 0].real))
         slots.append((slot_code, rows))
@@ -479,10 +479,10 @@ def make_params(folder, header, netlist):
     for name, column in (("sweep_vg", 0), ("sweep_icore", 1), ("sweep_rn", 2), ("sweep_gm", 3)):
         tables[name] = np.array([[values_[column] for values_ in points] for _, points in sweeps])
     try:
-        step = model_step.measure(folder, header, netlist, tables)
+        log = run(folder, model_step.DECK, header, netlist, model_step.prefix(model_step.STATE.read_text()))
+        step = model_step.figures(tables, model_step.gate_level(log), model_step.read_table(folder / model_step.TABLE))
     except (model_step.StepError, model_loop.ParamsError) as error:
-        raise ParamsError(f"model_step_core: {error}") from error
-    CPU_SECONDS["model_step_core"] = step["step_cpu_s"]
+        raise ParamsError(f"{model_step.DECK}: {error}") from error
     values["core_eta"] = step["core_eta"]
 
     path = folder / "model_params.txt"

@@ -1,17 +1,17 @@
 import math
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model_loop  # noqa: E402
-import osc_seed  # noqa: E402
+import osc_measure  # noqa: E402
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 DECK = "model_step_core"
+TABLE = "step_core.dat"
 STATE = BENCHES / "osc_state.spice"
 CODE = 128                     # the state's code
 WINDOW = (1.0e-6, 2.0e-6)      # s, whole motional cycles judged
@@ -35,24 +35,17 @@ def state_gate(text):
     return found[0]
 
 
-def deck(header, netlist, state_text):
-    text = osc_seed.expand(BENCHES / f"{DECK}.sp")
-    title, body = text.split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}",
-                      f".param gate_level = {state_gate(state_text)}", body, ""])
+def prefix(state_text):
+    """The deck's gate level, set to the recorded state's VOTA."""
+    return f".param gate_level = {state_gate(state_text)}"
 
 
 # TABLE
 def read_table(path):
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise StepError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != len(COLUMNS) or len(data) < 100:
-        raise StepError(f"{path}: expected {len(COLUMNS)} columns and at least 100 rows, found {data.shape}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise StepError(f"{path}: a value is not finite or time does not rise")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+        return osc_measure.read_table(path, COLUMNS)
+    except osc_measure.MeasureError as error:
+        raise StepError(str(error)) from error
 
 
 def gate_level(log):
@@ -112,20 +105,3 @@ def figures(params, gate, table):
     amplitude = params["xin_gain"][CODE] * found["imot"]
     return {"core_eta": core_eta(params, current, amplitude, found["rn"]), "step_rn_ohm": found["rn"],
             "step_icore_ua": current * 1e6, "step_gate_v": gate, "step_xin_v": amplitude}
-
-
-def measure(folder, header, netlist, params):
-    """Runs the deck in folder at the corner of header; params are the model's tables in model_loop.read_params form."""
-    folder = pathlib.Path(folder)
-    try:
-        text = deck(header, netlist, STATE.read_text())
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = osc_seed.ngspice(folder, DECK, text)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    except (osc_seed.SeedError, OSError) as error:
-        raise StepError(str(error)) from error
-    if f"{DECK} done" not in log:
-        raise StepError(f"{DECK} did not finish")
-    result = figures(params, gate_level(log), read_table(folder / "step_core.dat"))
-    result["step_cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return result
