@@ -33,7 +33,7 @@ dectrimxtal is a 16 MHz Pierce crystal oscillator hard macro for SKY130 microcon
 
 ## Results
 
-The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the trim logic's OpenROAD flow are unmet because the flow is not built yet. The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`). The figures are those of the clean CI run of b0bb3b4, and `signoff sim signoff/dectrimxtal.toml model` at each corner gave the same model figures.
+The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the trim logic's OpenROAD flow are unmet because the flow is not built yet. The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`). The figures are those of the clean CI runs of b0bb3b4 and 6091287, which agree, and `signoff sim signoff/dectrimxtal.toml model` at each corner gave the same model figures.
 
 | Row | Limit | tt | Worst | Corner of worst | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -110,24 +110,24 @@ The tests, from the schematics through the project's own tests to `signoff run` 
 python3 -m pip install numpy pytest && make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. The trim testbench needs Verilator 5.046 or later (the bench fails plainly on an older one, and Debian's 5.032 cannot compile the model). On a clean clone of b0bb3b4 with an empty HOME, `make check` took 1855 s (31 minutes) on 8 cores and 131 CPU-minutes (127.7 user, 2.9 system), while two record runs of `make pulling` shared the machine. On 2 cores the run should take about 70 to 80 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
+CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. The trim testbench needs Verilator 5.046 or later (the bench fails plainly on an older one, and Debian's 5.032 cannot compile the model). On a clean clone of 6091287 with an empty HOME, `make check` took 1671 s (28 minutes) on 8 cores and 129 CPU-minutes (126.0 user, 3.1 system), with nothing else running. On 2 cores the run should take about 70 to 75 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
 
-The minutes of each bench in that run are below, summed over its corners and seeds, from the times of each run folder's files. Each run is one ngspice, Icarus or Verilator process on one core, so its wall time is close to its CPU time, but the shared machine makes every figure somewhat high. Run alone, the model bench takes 4.9 CPU-minutes a corner.
+The minutes of each bench in that run are below, summed over its corners and seeds, from the times of each run folder's files. Each run is one ngspice, Icarus or Verilator process on one core, so its wall time is close to its CPU time. Run alone, the model bench takes 4.9 CPU-minutes a corner.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| osc | 3 | 60 |
-| model | 3 | 20 |
-| duty | 51 | 14 |
-| bias_start | 3 | 12 |
+| osc | 3 | 50 |
+| model | 3 | 16 |
+| duty | 51 | 11 |
+| bias_start | 3 | 11 |
 | logic | 1 | under 1 |
-| pushing, ota, clamp, negres, trim, lower_clamp, en_reset, stress, restc | 175 | 19 |
+| pushing, ota, clamp, negres, trim, lower_clamp, en_reset, stress, restc | 175 | 14 |
 | fault capbank_bit6_double (model bench at three corners) | 3 | 15 |
 | fault bias_no_startup (bias_start at three corners) | 3 | 9 |
 | fault trim_keep_below_target (logic bench) | 1 | under 1 |
 | core configuration (DRC, LVS, extraction, core_negres) | | under 1 |
 
-The model, the logic bench and their two faults take about 36 minutes, within the 40 that the plan gives this part.
+The model, the logic bench and their two faults take about 32 minutes, within the 40 that the plan gives this part.
 
 `make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` runs the osc bench at every corner and `make mc` with 16 seeds at every corner, each seed from its own state; both print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
 
