@@ -83,5 +83,10 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **The model's answer to a 1% VREF step is slower than the transistors'.** In `signoff sim signoff/dectrimxtal.toml model` the model's envelope first peaked at 1.14% after 72 us at tt and after 40 us at ff_hot, against 1.23% at 49 us and 1.50% at 17 us in the `loop_step` record, and it turned at ss_cold (1.13% at 133 us) where the record approaches without a turn. To find why, we reran the loop_step deck at each corner with the loop's inner nodes saved (VPK, VRF, VOTA, the filter node, XIN, XOUT and the supply current; about 18 to 22 CPU-minutes a corner, outside the repository's targets) and fed the measured signals through the model's own equations one block at a time, 1 to 5 us after the step. The steering from VOTA to core current agrees within 5% (tt 64.2 uA against 61.1 uA replayed) and the OTA with its filter within 10%. Two parts do not agree.
   - Core compression. The drawn core compresses harder than the exponential device of the describing function, because XOUT reaches triode at each current peak. The model therefore regulated at 129 uA at ff_hot where the transistors carry about 175 uA, and its Rn rose too steeply with core current. Fix: the model reads the drive against core_eta times the current. core_eta comes from `benches/model_step_core.sp`, 2 us of the macro in oscillation with its gate held at the recorded VOTA, whose Rn is taken from the power into the motional arm (14 to 17 CPU-seconds a corner). It is 0.76, 0.80 and 0.72 at tt, ss_cold and ff_hot. With it the model's steady VOTA is within 1.2 mV of the recorded state at every corner, against 10.7 to 20.8 mV before, and the growth rate after the kick is unchanged (23,830 and 23,755 per second at tt).
   - The detector also reads the core current. At a fixed crystal current a rise in core current lowers XIN's crest and raises XIN's mean (-0.104 V/mA and +0.146 V/mA in the ff_hot run), and the peak follower sees both. VRF also follows VREF at once with a gain of about 0.84, while the tap reaches the follower only through R4 into C1 (about 2.3 us). One microsecond after the step the transistors' detector error is 2.6 to 2.8 times the model's at every corner. This path is positive feedback around the OTA's proportional gain, and the model leaves it out. In a scratch copy of the model, an instantaneous coupling of -1.6e-4 V/ohm (tt) and -1.2e-4 V/ohm (ff_hot) from the core's net negative resistance to the detector output reproduces the records (1.33% at 49 us and 1.47% at 15.5 us), and it also makes a larger R5 ring, as the ring notes above found. The same scratch model gives a phase margin of about 35 deg at tt, below the specification's 45.
-  - The coupling builds up over about 5 us after a step, and a block simulation that measures it from a settled start needs about 75 CPU-seconds a corner, which the model bench's share does not hold. It is not in the model yet. So `loop_pm_deg` (66.2, 64.1 and 68.9 deg with core_eta) describes a loop slower and better damped than the one built, the amplitude_loop row is met only on that model, and the built loop's margin is likely below the limit. This stays open (pending `model_loop_step`), with the detector coupling in the model and the regulator's damping to follow.
-- **At code 0 the osc bench found no settled state at any corner.** `make pulling` ran the osc bench at code 0 from the mid-code state. After the 100 us settle and four 50 us extensions the crystal current's envelope still moved at about 2,000 to 3,000 per second, and the osc deck withheld its figure at 4,034 per second (`signoff sim benches/pulling.toml osc_code0 --corner tt`). Each extension restarts from node means and a kick, which disturbs the loop again. The loop's own damping at code 0 has not been measured, and the model's loop margin is computed at code 128 only. The case stays open (`record_pulling`). At code 255 the same run settled and read -71.9 ppm after the trapezoidal shift, against -80.2 ppm small-signal. The same runs at ss_cold and ff_hot (`signoff sim benches/pulling.toml osc_code0 --corner C`) also gave no figure: the envelope moved at 1,852 and -3,138 per second over the osc deck's last 100 cycles, and at ff_hot XIN's mean swung by about 100 mV from one extension to the next (0.32, 0.50, 0.36 and 0.50 V). This looks like a slow oscillation of the amplitude loop at code 0 rather than a slow approach, which agrees with the scratch model of the note above: with the detector's coupling to the core current, the model at ff_hot and code 0 falls into a slow limit cycle.
+  - The coupling builds up over about 5 us after a step, and a block simulation that measures it from a settled start needs about 75 CPU-seconds a corner, which the model bench's share does not hold. It is not in the model yet.
+- **Open-loop block runs do not give the coupling's sign that the closed-loop fit gives.** The fit above took the detector's error, less what the model's detector gives for the measured amplitude, against core current over 25 to 130 us of the probe runs, and found -58 to -67 V/A at tt and ff_hot (V of VPK - VRF per A of core current). Scratch copies of `model_step_core.sp` at tt, with the gate stepped down 15 mV at 2 us and run to 8, 14 and 24 us (37 CPU-seconds for 8 us), show the opposite. The core current rises by 45 uA, XIN's trough lifts by 5.6 mV at once and its crest by 0.5 mV, the follower's gate keeps its mean at the tap through R4 (as the high pass must), and VPK - VRF rises by 1.1 mV and stays there for 20 us beyond what the crystal's own growth gives (+24 V/A). The detector's gain for that growth agrees with the model's table within 4%. A detector alone with a 1% VREF step puts the coupling high pass at 3.6 us at tt (VRF follows with a gain of 0.846 at once, VPK with 0.58 once the gate has settled), and with that path in a scratch model the step's first peak moves only from 85.5 to 77.5 us at tt, against 49 us recorded. The record itself turns once and does not swing back at tt and ff_hot, which a loop with the 20 to 35 deg that the fitted coupling implies would not do. So the closed-loop fit, whose regressors move together in the loop, does not establish that the built loop's margin is below 45 deg, and the open-loop runs do not explain why the record is faster than the model. Neither is settled, and the cross-check stays open (`model_loop_step`).
+- **The built loop's gain, measured open loop at the gate: about 38 deg at ff_hot.** Scratch copies of `model_step_core.sp` (TEST high, the steal gate held at the recorded VOTA by ATEST) added 5 mV of sine to the gate from 2 us and ran 1.5 to 2 periods at T/40, 7 to 29 minutes of one core each. The detector output (VPK - VRF, averaged over each motional cycle) and the crystal current's peaks were fitted to a sine at the drive frequency plus a quadratic drift, and the loop gain was formed with the OTA and filter of the model bench's OTA block, which the probe replay had matched within 10%. The crystal's envelope per gate volt agrees with the model within 1 to 14% and 2 to 10 deg. The detector lags where the model's does not: per volt of XIN amplitude it reads 0.74 at -7 deg at 3.3 kHz (ss_cold), 0.73 at -16 deg at 6.3 kHz and 0.69 at -31 deg at 12.6 kHz (tt), and 0.72 at -33 deg at 11.7 kHz and 0.81 at -64 deg at 23.4 kHz (ff_hot), against a model gain of 0.74 to 0.77 within 2 deg. The loop gain crosses 1 near 3.3 kHz at ss_cold (0.99 at -112 deg), 6.5 kHz at tt (1.04 at -123 deg at 6.3 kHz, 0.46 at -131 deg at 12.6 kHz) and 12.8 kHz at ff_hot (1.08 at -139 deg at 11.7 kHz, 0.58 at -163 deg at 23.4 kHz), which leaves about 68, 57 and 38 deg. The model's linear loop gives 64, 66 and 69 deg. So the built loop misses the specification's 45 deg at ff_hot, and the amplitude_loop figure, which the model meets, does not describe it there (`model_loop_step`). The detector's lag is what the model must gain, from a block run that costs less than these, and the regulator then needs a change that keeps start-up as it is. The same runs with the 100 us coupling high pass of the next note gave 3.36 at -80 deg at 11.7 kHz and 1.68 at -82 deg at 23.4 kHz at ff_hot (2.52 at -84 deg at 6.3 kHz at tt), so with it the direct path from core current to detector carries the loop well above 23 kHz, where these runs do not reach.
+- **Two changes of the regulator, tried and not kept.** Both were run on copies of the working tree and reverted.
+  - The OTA's pair degenerated by 1.6 Mohm per side, with R5 at 3.5 Mohm, to lower the loop's bandwidth. The OTA's DC gain (gm over gout from the model bench's OTA block at tt) fell from 23 to 3.6, because its output conductance of 0.14 uS is set by the clamps' leakage, and 8/8 mirrors in place of 1/1 raised it only to 4.5. The model's regulated XIN moved from 0.411 to 0.428 V at tt and its start-up overshoot rose to 27%.
+  - The coupling network as a 100 us high pass (R4 15 Mohm, C1 6.7 pF), so that at the loop's frequencies the follower's gate keeps XIN's mean with its crest. The osc rows were met at every corner from a regenerated state (`make osc-state`), and the model bench's rows at every corner (ff_hot from the previous state) with a model that read the detector's coupling from a gate step (+41, +20 and +61 V/A at once, -66, -68 and -71 V/A below the high pass, at tt, ss_cold and ff_hot) and gave 83, 68 and 125 deg. But XIN's mean follows the core current by about +0.2 V/mA and falls as the amplitude grows, and the slow high pass now hands both to the detector. From a 0.27 V kick at tt the amplitude peaked at 504 mV against 468 mV with the 3.6 us network, and 220 us later the supply still drew 604 uA against 343 uA. The loop_step record (`signoff sim benches/records.toml loop_step`) rose without a turn to 1.61%, 1.77% and 1.62% at tt, ss_cold and ff_hot within 110 us of the step and was still far from its final 1%, while the model gave a first peak of 3.06% at 77.5 us at tt. The model missed that path, and start-up got worse, so the change was not kept.
+- **At code 0 the osc bench found no settled state at any corner.** `make pulling` ran the osc bench at code 0 from the mid-code state. After the 100 us settle and four 50 us extensions the crystal current's envelope still moved at about 2,000 to 3,000 per second, and the osc deck withheld its figure at 4,034 per second (`signoff sim benches/pulling.toml osc_code0 --corner tt`). Each extension restarts from node means and a kick, which disturbs the loop again. The loop's own damping at code 0 has not been measured, and the model's loop margin is computed at code 128 only. The case stays open (`record_pulling`). At code 255 the same run settled and read -71.9 ppm after the trapezoidal shift, against -80.2 ppm small-signal. The same runs at ss_cold and ff_hot (`signoff sim benches/pulling.toml osc_code0 --corner C`) also gave no figure: the envelope moved at 1,852 and -3,138 per second over the osc deck's last 100 cycles, and at ff_hot XIN's mean swung by about 100 mV from one extension to the next (0.32, 0.50, 0.36 and 0.50 V). This looks like a slow oscillation of the amplitude loop at code 0 rather than a slow approach. A scratch model with the coupling fitted from the probe runs falls into a slow limit cycle at ff_hot and code 0, but that coupling is not established (the note on open-loop block runs above).
