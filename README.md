@@ -77,7 +77,7 @@ Notes on these figures:
 - The model takes its parameters from block simulations made in the same bench at its corner (`benches/model_params.py`): the load array alone at all 256 codes and the macro's admittance matrix between the pins at nine anchor codes, from which the reactance of every code is built where -Re Zc is 80 ohm, Rn and gm against core current at codes 0, 128 and 255, the detector's gain, the OTA, its clamps and the loop filter, the squarer, and the core's compression in oscillation (core_eta 0.76, 0.80 and 0.72 at tt, ss_cold and ff_hot). Model figures at tt, ss_cold and ff_hot: overshoot after start-up 16.6%, 5.5% and 29.5% (peak XIN 0.48, 0.43 and 0.52 V, settling to 2% in 0.80, 1.65 and 0.64 ms), crystal drive in steady state 26.7, 31.0 and 22.4 uW at code 0, 56.0, 67.5 and 44.8 uW at code 128, and 94.4, 113.3 and 73.9 uW at code 255, and 128, 126 and 124 uW at the peak of start-up. The overshoot is over the 10% design target at tt and ff_hot, and the regulator is not changed yet.
 - Frequency before and after trim: the crystals' tolerance is 40 ppm, which with the code at 128 leaves 62.5, 83.0 and 40.4 ppm of error at tt, ss_cold and ff_hot; the trim leaves 0.59, 0.37 and 0.43 ppm. `make trim PPM=+25` on the parameters of this revision chooses codes 132, 99 and 174 and leaves +0.14, +0.39 and +0.10 ppm. A search takes 528 ms of test time, over the 0.4 s aimed at, because the upper bits count over 2^15 reference periods and a shorter window would risk the 3 ppm row (`doc/design_notes.md`).
 - The model's frequency at code 128 is -22.5 ppm at tt against -13.6 ppm from the osc bench once its -20.6 ppm trapezoidal shift is removed. The 8.9 ppm is the offset of the small-signal linearisation, which the model shares with the trim bench and which does not enter the residual, because the procedure counts the real frequency.
-- The built amplitude loop has less margin than the model at ff_hot. Its gain was measured open loop on the extracted core, with a 5 mV sine on the steal gate at two frequencies a corner (scratch runs described in `doc/design_notes.md`, outside CI): it crosses 1 with about 68, 57 and 38 deg at ss_cold, tt and ff_hot, against the model's 64, 66 and 69 deg, because the detector lags the crystal's amplitude by 16 to 33 deg near crossover, which the model leaves out. The amplitude_loop row is met on the model as the specification defines it, but the built loop misses 45 deg at ff_hot, and the model's answer to a 1% VREF step peaks later than the loop_step record (85.5 against 49 us at tt, 48.5 against 17 us at ff_hot). Both stay open (`model_loop_step` in `signoff/pending`). Two regulator changes were tried and not kept, a degenerated OTA and a 100 us coupling high pass (`doc/design_notes.md`).
+- The built amplitude loop has less margin than the model at ff_hot. Its gain was measured open loop on the extracted core, with a 5 mV sine on the steal gate at two frequencies a corner (scratch runs described in `doc/design_notes.md`, outside CI): it crosses 1 with about 68, 57 and 38 deg at ss_cold, tt and ff_hot, against the model's 64, 66 and 69 deg, because the detector lags the crystal's amplitude by 16 to 33 deg near crossover, which the model leaves out. The amplitude_loop row is met on the model as the specification defines it, but the built loop misses 45 deg at ff_hot, and the model's answer to a 1% VREF step peaks later than the loop_step record (85.5 against 49 us at tt, 48.5 against 17 us at ff_hot). Both stay open (`model_loop_step` in `signoff/pending`). Three regulator changes were tried and not kept, a degenerated OTA, a 100 us coupling high pass and a fast coupling network with a bypassed tap, so the row stays unmet at about 38 deg at ff_hot. The AC-coupled detector reads a rise of core current as a fall of amplitude (-0.25 V/mA at ff_hot below its coupling corner), which is positive feedback around the OTA's proportional path, and a detector that reads the fundamental is left until the rest of the specification is built (`doc/design_notes.md`).
 - Rows beyond the specification's (amplitude, switch stress, steal headroom, rest steal, EN reset, tail margin, resistor coefficient, and the mismatch rows at every corner) are the project's own.
 
 Crossings run once outside CI with `make crossings` (`benches/crossings.toml`, extracted core, no mismatch). Every block works at each of them and meets its rows:
