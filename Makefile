@@ -9,9 +9,30 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := build/layout/bias.mag build/layout/gm.mag
 
 .PHONY: all netlist drawn layout typ corners mc crossings pulling check test signoff clean osc-state \
-        model-bench model-params logic-bench trim
+        model-bench model-params logic-bench trim flow
 
 all: netlist drawn
+
+# HELP
+help:
+	@echo "make all               netlists of the leaf schematics and the drawn core"
+	@echo "make layout            DRC, LVS and extraction of the drawn core (signoff/core.toml)"
+	@echo "make typ               osc bench at tt, 500 cycles, about 17 minutes"
+	@echo "make corners           osc bench at every corner, about 50 CPU-minutes"
+	@echo "make mc                osc bench with 16 mismatch seeds at every corner, 30 to 60 CPU-hours"
+	@echo "make crossings         shortest benches at the crossings of the ranges, about 30 CPU-minutes"
+	@echo "make pulling           osc bench at codes 0 and 255, 5 to 8 CPU-hours"
+	@echo "make model-params      the model's parameters at every corner, about 15 CPU-minutes"
+	@echo "make model-bench       the model bench at the corner that signoff sets"
+	@echo "make trim PPM=+25      trim procedure on the model against a crystal PPM off"
+	@echo "make logic-bench       trim logic testbench and reset test"
+	@echo "make flow              trim logic through the OpenROAD flow"
+	@echo "make osc-state         regenerate the osc bench's initial conditions, about 75 CPU-minutes"
+	@echo "make record-startup    start-up record on transistors at ss_cold and ff_hot"
+	@echo "make record-code-steps code-step record on transistors at ss_cold"
+	@echo "make datasheet-runs    power-down current, jitter estimate and the datasheet's plots"
+	@echo "make test              the project's own tests"
+	@echo "make check             everything that CI runs, about 130 CPU-minutes"
 
 # LEAF NETLISTS
 # Each xschem run gets its own undo store, so parallel make does not cut netlists short.
@@ -31,13 +52,16 @@ $(DRAWN) &: layout/core.tcl
 	@for cell in $(DRAWN); do test -s $$cell || { echo "magic: $$cell not written"; exit 1; }; done
 
 layout: netlist drawn
+	@echo "layout: Magic DRC, netgen LVS, extraction and core_negres of the drawn core; about a minute"
 	signoff run signoff/core.toml
 
 # BENCHES
 typ: netlist drawn
+	@echo "typ: osc bench at tt on the extracted core, 500 cycles; about 17 minutes on one core"
 	signoff sim $(CONFIG) osc --corner tt
 
 corners: netlist drawn
+	@echo "corners: osc bench at tt, ss_cold and ff_hot on the extracted core; about 50 minutes on one core"
 	signoff sim $(CONFIG) osc
 	$(PYTHON) benches/osc_table.py build/signoff/dectrimxtal.sim.osc/spec/osc
 
@@ -45,12 +69,14 @@ corners: netlist drawn
 # (benches/osc_seed.py). Each corner has its own folder, because every signoff
 # run empties its folder first.
 mc: netlist drawn
+	@echo "mc: osc_seed for 16 seeds at each corner on the extracted core, each settling from its own state; about 30 to 60 hours on one core"
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim benches/records.toml osc_seed --corner $$corner --samples 16 --out build/signoff/mc.$$corner || exit 1; \
 	  $(PYTHON) benches/osc_table.py build/signoff/mc.$$corner/spec/osc_seed || exit 1; \
 	done
 
 crossings: netlist drawn
+	@echo "crossings: seven short benches at four crossings of process, supply, temperature and passives; about 30 minutes on one core"
 	@for bench in negres bias_start ota clamp duty stress trim; do \
 	  for corner in ss_cold_typ_passives ff_hot_low_supply ss_low_passives ff_high_passives; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
@@ -60,6 +86,7 @@ crossings: netlist drawn
 # The osc bench at codes 0 and 255, each from its own settled state, for the
 # difference between transient and small-signal pulling (benches/pulling.toml).
 pulling: netlist drawn
+	@echo "pulling: osc bench at codes 0 and 255 at every corner on the extracted core, with settles; about 5 to 8 hours on one core"
 	@for corner in tt ss_cold ff_hot; do \
 	  for bench in osc_code0 osc_code255; do \
 	    signoff sim benches/pulling.toml $$bench --corner $$corner --samples 0 --out build/signoff/pulling.$$bench.$$corner || exit 1; \
@@ -77,6 +104,7 @@ MODEL_PARAMS := $(foreach corner,tt ss_cold ff_hot,build/model/params_$(corner).
 model-params: $(MODEL_PARAMS)
 
 build/model/params_%.txt: $(CELLS:%=$(NETDIR)/%.spice) $(DRAWN)
+	@echo "model_params at $*: block simulations of the extracted core and schematic arrays; about 5 minutes on one core"
 	@mkdir -p build/model
 	signoff sim benches/records.toml model_params --corner $* --samples 0 --out build/signoff/model_params.$*
 	cp build/signoff/model_params.$*/spec/model_params/$*/model_params.txt $@
@@ -87,6 +115,15 @@ logic-bench:
 PPM ?= 0
 trim: $(MODEL_PARAMS)
 	$(PYTHON) benches/trim_run.py --ppm $(PPM) $(MODEL_PARAMS)
+
+# TRIM LOGIC FLOW
+# The stock OpenROAD flow on sky130hd from empty folders under build/flow/, then the
+# final layout's timing at the slow and fast corners and its route violations.
+flow:
+	$(PYTHON) flow/run_flow.py --where
+
+flow-bench:
+	$(PYTHON) flow/run_flow.py
 
 # OWN TESTS
 test:
@@ -101,6 +138,7 @@ signoff: netlist drawn
 	done
 
 check: netlist drawn test signoff
+	@echo "check: netlists, own tests and signoff run of every configuration; about 130 minutes on one core, 28 on eight"
 
 clean:
 	rm -rf build
@@ -108,4 +146,18 @@ clean:
 # RECORDED RUNS
 # The osc bench starts from the regulated state that these long runs reach.
 osc-state: netlist
+	@echo "osc-state: osc_settle at every corner on the extracted core, then the new initial conditions; about 75 minutes on one core"
 	$(PYTHON) benches/osc_state.py
+
+# DATASHEET
+# Power-down current and jitter estimate at every corner, then the plots that
+# read the model parameters and the last make check's duty values.
+datasheet-runs: netlist drawn $(MODEL_PARAMS)
+	@echo "datasheet-runs: powerdown and jitter at every corner, then the plots; about 5 minutes on one core"
+	@for corner in tt ss_cold ff_hot; do \
+	  for bench in powerdown jitter; do \
+	    signoff sim benches/records.toml $$bench --corner $$corner --samples 0 --out build/signoff/$$bench.$$corner || exit 1; \
+	  done; \
+	done
+	$(PYTHON) doc/plots/model_curves_plot.py
+	$(PYTHON) doc/plots/duty_plot.py

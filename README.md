@@ -2,6 +2,8 @@
 
 dectrimxtal is a 16 MHz Pierce crystal oscillator hard macro for SKY130 microcontrollers in automotive and industrial parts. An NMOS transconductor drives the crystal between XIN and XOUT. Its start-up current comes from a constant-gm bias whose res_xhigh_po resistor makes the start-up gm track 1/R over process and temperature. A peak detector and an OTA then steal bias current until the XIN amplitude is a third of VREF. Binary-weighted MIM arrays on both pins trim the frequency by a load code, and an AC-coupled self-biased squarer delivers CLK.
 
+The datasheet (`doc/datasheet.md`) gives the electrical characteristics over the corners, the trim procedure and the main curves.
+
 ```
                 VDD
                  |
@@ -98,7 +100,7 @@ bias_start settles at each of the four. The ss crossings run at 1.62 V and the f
 
 The project needs `signoff`, the sign-off command installed on the design machines, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures, each of which stands in `signoff/pending` with its reason.
 
-The tools (ngspice, xschem, Magic, netgen, KLayout, signoff) and the kit come with the design machines. On a fresh machine, the typical run of the whole oscillator, 500 cycles at tt, printing its figures:
+The tools (ngspice, xschem, Magic, netgen, KLayout, signoff) and the kit come with the design machines. `make help` lists the targets, and each long target prints what it runs and about how long it takes before it starts. The plot scripts in `doc/plots/` need matplotlib (`python3 -m pip install matplotlib`); nothing in `make check` does. On a fresh machine, the typical run of the whole oscillator, 500 cycles at tt, printing its figures:
 
 ```
 python3 -m pip install numpy && make typ
