@@ -150,14 +150,15 @@ osc-state: netlist
 	$(PYTHON) benches/osc_state.py
 
 # DATASHEET
-# Power-down current and jitter estimate at every corner, then the plots that
-# read the model parameters and the last make check's duty values.
+# Power-down current, jitter estimate and duty with 16 seeds at every corner,
+# then the plots.
 datasheet-runs: netlist drawn $(MODEL_PARAMS)
-	@echo "datasheet-runs: powerdown and jitter at every corner, then the plots; about 5 minutes on one core"
+	@echo "datasheet-runs: powerdown, jitter and duty with 16 seeds at every corner, then the plots; about 15 minutes on one core"
 	@for corner in tt ss_cold ff_hot; do \
 	  for bench in powerdown jitter; do \
 	    signoff sim benches/records.toml $$bench --corner $$corner --samples 0 --out build/signoff/$$bench.$$corner || exit 1; \
 	  done; \
+	  signoff sim $(CONFIG) duty --corner $$corner --samples 16 --out build/signoff/duty_mc.$$corner || exit 1; \
 	done
 	$(PYTHON) doc/plots/model_curves_plot.py
 	$(PYTHON) doc/plots/duty_plot.py

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draws doc/duty.png from the values.csv of a signoff run of the duty bench with its mismatch seeds."""
+"""Draws doc/duty.png from the values.csv files of signoff runs of the duty bench with its mismatch seeds
+(make datasheet-runs runs one for each corner)."""
 
 import csv
 import pathlib
@@ -13,9 +14,20 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CORNERS = ("ss_cold", "tt", "ff_hot")
 
 
-def read_duty(path):
+def read_duty(paths):
     """Nominal duty and the seeds' duties for each corner."""
     nominal, seeds = {}, {corner: [] for corner in CORNERS}
+    for path in paths:
+        read_file(path, nominal, seeds)
+    for corner in CORNERS:
+        if corner not in nominal or not seeds[corner]:
+            raise SystemExit(f"no nominal duty or no seeds at {corner} in {', '.join(map(str, paths))}")
+    return nominal, seeds
+
+
+def read_file(path, nominal, seeds):
+    if not pathlib.Path(path).exists():
+        raise SystemExit(f"no {path}")
     with open(path, newline="") as table:
         for row in csv.DictReader(table):
             where = row["where"].split()
@@ -23,15 +35,11 @@ def read_duty(path):
                 nominal[where[0]] = float(row["value"])
             elif row["row"] == "duty_mismatch_corners" and len(where) == 3 and where[1] == "sample":
                 seeds[where[0]].append(float(row["value"]))
-    for corner in CORNERS:
-        if corner not in nominal or not seeds[corner]:
-            raise SystemExit(f"{path}: no nominal duty or no seeds at {corner}")
-    return nominal, seeds
 
 
 def main(argv):
-    path = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/dectrimxtal/spec/values.csv"
-    nominal, seeds = read_duty(path)
+    paths = argv[1:] or [ROOT / f"build/signoff/duty_mc.{corner}/spec/values.csv" for corner in CORNERS]
+    nominal, seeds = read_duty(paths)
 
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     for place, corner in enumerate(CORNERS):
@@ -43,7 +51,7 @@ def main(argv):
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylim(44, 56)
     axis.set_ylabel("CLK duty cycle (%)")
-    axis.set_title("Duty cycle, schematic squarer (make check, duty bench)", fontsize=9)
+    axis.set_title("Duty cycle, schematic squarer (make datasheet-runs, duty bench)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

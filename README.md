@@ -66,6 +66,9 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | amplitude_loop: phase margin of the linearised envelope loop | at least 45 deg | 66.2 deg | 64.1 deg | ss_cold | model | met on the model; the built loop measures about 38 deg at ff_hot (below) |
 | model_agreement: envelope growth after a 10 mV kick, 500 cycles | at most 20% | 3.6% | 6.5% | ss_cold | model against extracted core | met |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknowns | 0, 159, 0 | | | RTL with the model in Verilator, reset test in Icarus | met |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 | | 29.17 ns | slow | routed trim logic, OpenSTA | met |
+| flow_hold: worst hold slack, slow and fast corners, 5% derate | at least 0 | | 0.118 ns | fast | routed trim logic, OpenSTA | met |
+| flow_route: violations after detailed routing | 0 | | 0 | | routed trim logic | met |
 
 At ff_hot the osc bench reads 15.1 ppm, 0.520 mA and 0.395 V, with the envelope moving 79 per second over its last 100 cycles; at ss_cold 54.9 ppm, 0.302 mA and 0.418 V. Until this revision the amplitude loop rang at ff_hot (damping ratio 0.055, period 31 us) and the bench withheld that figure; halving the filter's zero resistor to 0.95 Mohm ended the ring. The loop's answer to a 1% step of VREF is recorded at each corner by `signoff sim benches/records.toml loop_step` (outside CI): the crystal current's envelope turns once and does not swing back at tt and ff_hot (first peak 1.23% at 49 us and 1.50% at 17 us), and approaches its final level without a turn at ss_cold. The attempts are in `doc/design_notes.md`.
 
@@ -126,12 +129,15 @@ The minutes of each bench in that run are below, summed over its corners and see
 | pushing, ota, clamp, negres, trim, lower_clamp, en_reset, stress, restc | 175 | 14 |
 | fault capbank_bit6_double (model bench at three corners) | 3 | 15 |
 | fault bias_no_startup (bias_start at three corners) | 3 | 9 |
+| flow (OpenROAD flow of the trim logic and its timing) | 1 | FLOW_MIN |
 | fault trim_keep_below_target (logic bench) | 1 | under 1 |
 | core configuration (DRC, LVS, extraction, core_negres) | | under 1 |
 
 The model, the logic bench and their two faults take about 32 minutes, within the 40 that the plan gives this part.
 
 `make layout` draws bias and gm with `layout/core.tcl` in Magic and runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the core_negres bench). `make corners` runs the osc bench at every corner and `make mc` with 16 seeds at every corner, each seed from its own state; both print a table of frequency error, supply current and XIN amplitude; `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives.
+
+`make flow` takes the trim logic through the stock OpenROAD flow on sky130hd from empty work folders under `build/flow/`, with `flow/config.mk` and `flow/constraint.sdc`. Yosys reads the SystemVerilog with read_slang and maps for area, which gives about 1,370 cells (160 registers) at 30% utilisation on a die 189 um square. The flow repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and after the clock tree is built it reads the SDC again, so the port budgets count from the mean clock arrival. clk_ref is the 1 MHz tester clock, and clk_xtal is constrained at 25 MHz with an 18 ns high phase, which leaves over a third of every phase in hand at 16.02 MHz and 45 to 55% duty. The two clocks are asynchronous groups, because every crossing goes through a synchroniser or waits until the count is still. The routed layout is timed in OpenSTA one corner at a time, with parasitics from the kit's max and min RC rules and a 5% derate. The flow's own LVS fails as installed and is not run, and the GDS gets no KLayout DRC; the route count is the router's. A run takes about 3.5 minutes on 2 cores and 5 to 6 CPU-minutes.
 
 `make trim PPM=+25` runs the trim procedure with the real logic on the model against a crystal 25 ppm off with the parameters of every corner, and prints the chosen code, the residual and the test time of each; a PPM outside the range gives the saturated code and a plain message. The parameters come from `make model-params`, which runs the block simulations at each corner (about 4.5 minutes each on one core) and keeps them in `build/model/`.
 
