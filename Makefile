@@ -162,3 +162,27 @@ datasheet-runs: netlist drawn $(MODEL_PARAMS)
 	done
 	$(PYTHON) doc/plots/model_curves_plot.py
 	$(PYTHON) doc/plots/duty_plot.py
+
+# LOAD-CODE STEPS ON TRANSISTORS
+# Three runs at ss_cold, one core and about 85 minutes each, in parallel. A
+# run whose amplitude does not recover still leaves its CSV, which is copied.
+CODE_STEPS := 0_128 128_64 0_64
+
+record-code-steps: netlist drawn
+	@echo "record-code-steps: code steps 0 to 128, 128 to 64 and 0 to 64 at ss_cold on the extracted core, 1 ms each; about 85 minutes on each of three cores"
+	@mkdir -p build/signoff doc/records
+	@status=0; pids=""; \
+	for run in $(CODE_STEPS); do \
+	  signoff sim benches/records.toml record_code_step_$$run --corner ss_cold -j 1 --out build/signoff/code_step.$$run \
+	    > build/signoff/code_step.$$run.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for run in $(CODE_STEPS); do \
+	  cat build/signoff/code_step.$$run.log; \
+	  csv=build/signoff/code_step.$$run/spec/record_code_step_$$run/ss_cold/record_code_step.csv; \
+	  test -s $$csv || { echo "record-code-steps: no $$csv"; status=1; continue; }; \
+	  { echo "# make record-code-steps: signoff sim benches/records.toml record_code_step_$$run --corner ss_cold -j 1"; cat $$csv; } \
+	    > doc/records/code_step_$$run.csv; \
+	done; \
+	$(PYTHON) doc/plots/code_steps_plot.py || status=1; \
+	exit $$status

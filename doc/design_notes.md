@@ -91,3 +91,7 @@ Failures met while designing the first cut, each with its cause and the fix now 
   - The coupling network as a 100 us high pass (R4 15 Mohm, C1 6.7 pF), so that at the loop's frequencies the follower's gate keeps XIN's mean with its crest. The osc rows were met at every corner from a regenerated state (`make osc-state`), and the model bench's rows at every corner (ff_hot from the previous state) with a model that read the detector's coupling from a gate step (+41, +20 and +61 V/A at once, -66, -68 and -71 V/A below the high pass, at tt, ss_cold and ff_hot) and gave 83, 68 and 125 deg. But XIN's mean follows the core current by about +0.2 V/mA and falls as the amplitude grows, and the slow high pass now hands both to the detector. From a 0.27 V kick at tt the amplitude peaked at 504 mV against 468 mV with the 3.6 us network, and 220 us later the supply still drew 604 uA against 343 uA. The loop_step record (`signoff sim benches/records.toml loop_step`) rose without a turn to 1.61%, 1.77% and 1.62% at tt, ss_cold and ff_hot within 110 us of the step and was still far from its final 1%, while the model gave a first peak of 3.06% at 77.5 us at tt. The model missed that path, and start-up got worse, so the change was not kept.
   - A fast coupling network (R4 100 kohm with a 4 pF MIM bypass from the tap to ground), so that the mean of XIN stays out of the detector across the loop's band. The lag measured open loop had fitted XIN's mean passing the 3.6 us high pass. A detector run at tt on the schematic (core off, XIN driven at 0.4 V through 400 ohm, its mean stepped by 20 mV) confirmed the faster path: the old network passed the step as +9.6 mV of detector output that had decayed to +3.6 mV 5.5 us later, the new one as +5.7 mV decaying with about 1.6 us, about a sixth of the area. The regulated level moved by 0.4 mV. But the loop_step record (`signoff sim benches/records.toml loop_step --corner C`, from the previous recorded state) got worse: at ff_hot the envelope first peaked at 1.89% after 11.5 us and rang with a damping ratio of 0.15 and a period of 24.8 us, at tt 1.35% at 43 us, and at ss_cold it approached without a turn. Cause: the AC-coupled detector reads XIN's crest less its mean, and at a fixed crystal current a rise of core current moves the crest by -0.104 V/mA and the mean by +0.146 V/mA at ff_hot (the probe runs above). Below the coupling corner the detector therefore reads -0.25 V/mA of core current as a fall of amplitude, which is positive feedback around the OTA's proportional path. The 3.6 us network passes the mean above about 44 kHz and cuts that path to the crest's -0.104 V/mA where the loop crosses over, while the fast network keeps the full -0.25 V/mA up to about 300 kHz. So the lag measured open loop is the phase of this path, and a faster high pass makes it worse. A detector that reads the fundamental rather than the crest, or a path that cancels the core-current term, is a new block and is left until the specification is built. The row stays open at its best figure, about 38 deg at ff_hot with the committed network (`model_loop_step`).
 - **At code 0 the osc bench found no settled state at any corner.** `make pulling` ran the osc bench at code 0 from the mid-code state. After the 100 us settle and four 50 us extensions the crystal current's envelope still moved at about 2,000 to 3,000 per second, and the osc deck withheld its figure at 4,034 per second (`signoff sim benches/pulling.toml osc_code0 --corner tt`). Each extension restarts from node means and a kick, which disturbs the loop again. The loop's own damping at code 0 has not been measured, and the model's loop margin is computed at code 128 only. The case stays open (`record_pulling`). At code 255 the same run settled and read -71.9 ppm after the trapezoidal shift, against -80.2 ppm small-signal. The same runs at ss_cold and ff_hot (`signoff sim benches/pulling.toml osc_code0 --corner C`) also gave no figure: the envelope moved at 1,852 and -3,138 per second over the osc deck's last 100 cycles, and at ff_hot XIN's mean swung by about 100 mV from one extension to the next (0.32, 0.50, 0.36 and 0.50 V). This looks like a slow oscillation of the amplitude loop at code 0 rather than a slow approach. A scratch model with the coupling fitted from the probe runs falls into a slow limit cycle at ff_hot and code 0, but that coupling is not established (the note on open-loop block runs above).
+
+## Records, flow and datasheet
+
+- **The code-step record first failed every run on its frequency band.** Cause: ngspice shortens its steps around each CLK edge, and the share of short steps drifts during a run, so at T/40 the trapezoidal shift taken from the nominal step wandered by more than 100 ppm (about 1,730 to 1,990 ppm). Fix: the measurement sums each step's phase, 2 atan(w h / 2), over the table's own steps and solves for the frequency of the continuous circuit. The block frequencies then scatter by about 0.2 ppm, and the code-128 start reads -34.40 ppm against -34.3 ppm from the osc bench less its shift (`make record-code-steps`, ss_cold). The same drift may move the osc bench's -20.6 ppm shift at T/400 by up to about 15%, which has not been checked; it matters most in the pulling comparison at code 255 (`make pulling`).
