@@ -186,3 +186,29 @@ record-code-steps: netlist drawn
 	done; \
 	$(PYTHON) doc/plots/code_steps_plot.py || status=1; \
 	exit $$status
+
+# Start-up from a 10 mV kick at code 255 on transistors (benches/record_startup.sp,
+# about 90 to 100 CPU-minutes a corner) and on the model with each corner's
+# parameters. The two corners run in parallel. A corner that does not settle
+# still leaves its CSV, which is copied and drawn, and then fails the target.
+STARTUP_RUN = build/signoff/startup.$(1)/spec/record_startup/$(1)
+
+record-startup: netlist drawn build/model/params_ss_cold.txt build/model/params_ff_hot.txt
+	@echo "record-startup: 1.5 ms start-up at code 255 on the extracted core at ss_cold and ff_hot, with the model beside; about 95 minutes on each of two cores"
+	@mkdir -p build/records doc/records
+	iverilog -g2012 -o build/records/model_startup_trace.vvp model/dectrimxtal_model.sv tb/model_startup_trace.sv
+	@pids=""; for corner in ss_cold ff_hot; do \
+	  signoff sim benches/records.toml record_startup --corner $$corner -j 1 --out build/signoff/startup.$$corner & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in ss_cold ff_hot; do \
+	  run=build/signoff/startup.$$corner/spec/record_startup/$$corner; \
+	  test -s $$run/startup.csv || { echo "record-startup: no start-up table at $$corner"; exit 1; }; \
+	  vvp -n build/records/model_startup_trace.vvp +params=build/model/params_$$corner.txt +start_amp=10e-3 > $$run/model_startup.log || exit 1; \
+	  $(PYTHON) benches/record_startup_measure.py --model $$run/model_startup.log || status=1; \
+	  { echo "# make record-startup ($$corner): signoff sim benches/records.toml record_startup --corner $$corner -j 1"; \
+	    cat $$run/startup.csv; } > doc/records/startup_$$corner.csv; \
+	done; \
+	$(PYTHON) doc/plots/startup_plot.py $(call STARTUP_RUN,ss_cold) $(call STARTUP_RUN,ff_hot) || exit 1; \
+	exit $$status

@@ -291,4 +291,4 @@ The drawn and extracted core was read and run after it was signed off: netlists,
      - The amplitude overshoots after start-up and recovers only at the crystal's own rate.
      - serious
      - The model carries the OTA's clamps and its slew as built and prints the overshoot and the settling time to within 2%. The regulator is not changed yet.
-     - ``model`` bench: overshoot and settling at every corner (README). The transistor start-up record and any regulator change are not done (``record_startup``).
+     - ``model`` bench: overshoot and settling at every corner (README). ``make record-startup`` on transistors from the 10 mV kick at code 255: 28.1% at ff_hot, within 2% after 375 us, and 3.2% at ss_cold, within 2% after 820 us, against 29.5% and 5.5% on the model beside it. The overshoot stays above 10% at ff_hot, and on the model at tt, until the regulator is changed (pending ``startup_overshoot``).
