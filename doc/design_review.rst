@@ -96,7 +96,7 @@ The architecture was reviewed before any circuit was drawn, by passes that saw o
      - No bench runs negres, trim and pushing on the extracted core, so a drawn core at 390 ohm would pass on the schematic.
      - serious
      - A configuration of kind analog for the drawn core is to run these rows on the extracted netlist with schematic arrays, under the same limits.
-     - Not built yet: the core layout and its configuration stand in ``signoff/pending``.
+     - ``signoff/core.toml`` (DRC, LVS, extraction and ``core_negres``), and negres, trim and pushing in ``signoff/dectrimxtal.toml`` on the extracted bias and gm.
 
 Review of the first cut
 -----------------------
@@ -231,7 +231,7 @@ The reworked bias and mirror chain (C1) went to one reviewer who had only the sp
      - The ff_hot start-up current of the core is about 2.15 mA, 34% above the 1.6 mA for which the plan sized the pfet load, the steal device and the wiring, and the ff_hot envelope grows at about 32,000 per second, not 14,000.
      - minor
      - The steal device still takes the whole mirror current at ff_hot (0.21% left). Wiring for 2.6 mA and the overshoot and drive figures belong with the model and its start-up record.
-     - ``clamp`` at ff_hot; ``record_startup`` in ``signoff/pending``.
+     - ``clamp`` at ff_hot. ``make record-startup`` at ff_hot: 2.58 mA of supply at start-up and a 28.1% overshoot, which stays open as ``startup_overshoot`` in ``signoff/pending``.
 
 Review of the drawn core
 ------------------------

@@ -35,7 +35,7 @@ The datasheet (`doc/datasheet.md`) gives the electrical characteristics over the
 
 ## Results
 
-The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. The verdict is SIGNOFF OPEN: the rows of the trim logic's OpenROAD flow are unmet because the flow is not built yet. The drawn core alone passes (SIGNOFF PASS for `signoff/core.toml`). The figures are those of the clean CI runs of b0bb3b4 and 6091287, which agree, and `signoff sim signoff/dectrimxtal.toml model` at each corner gave the same model figures.
+The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml` and `signoff run signoff/core.toml`) at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low), with 16 fixed mismatch seeds where a row asks for them. Bias and gm are drawn: every bench simulates their extracted netlist (capacitance only), with the regulator, squarer and arrays as schematics. Both configurations sign off: SIGNOFF PASS for `signoff/dectrimxtal.toml` (32 of 32 rows and 3 of 3 faults) and for `signoff/core.toml`. The figures are those of the clean CI run of ca0e947, which gave the same figures as the earlier runs of b0bb3b4 and 6091287 wherever a row was held in both. Three of the project's own items stay open in `signoff/pending`, beside the 32 kHz mode and the crystal-fail detector: the pulling record at code 0, the built amplitude loop's margin at ff_hot (unmet after three attempts) and the start-up overshoot at ff_hot.
 
 | Row | Limit | tt | Worst | Corner of worst | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -115,21 +115,21 @@ The tests, from the schematics through the project's own tests to `signoff run` 
 python3 -m pip install numpy pytest && make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. The trim testbench needs Verilator 5.046 or later (the bench fails plainly on an older one, and Debian's 5.032 cannot compile the model). On a clean clone of 6091287 with an empty HOME, `make check` took 1671 s (28 minutes) on 8 cores and 129 CPU-minutes (126.0 user, 3.1 system), with nothing else running. The minutes per bench below are from that run. On 2 cores the run should take about 70 to 75 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
+CI runs `.ci/run`, which installs what it uses, runs that same `make check` and prints its time, its CPU time and `signoff/pending`. The trim testbench needs Verilator 5.046 or later (the bench fails plainly on an older one, and Debian's 5.032 cannot compile the model). On a clean clone of ca0e947 with an empty HOME, `make check` took 1727 s (29 minutes) on 8 cores and 133 CPU-minutes (129.7 user, 3.2 system), with nothing else running. The minutes per bench below are from that run, taken from the times of each run folder's files. On 2 cores the run should take about 70 to 80 minutes, within the 120 minutes allowed; it has not been timed on a 2-core machine.
 
 The minutes of each bench in that run are below, summed over its corners and seeds, from the times of each run folder's files. Each run is one ngspice, Icarus or Verilator process on one core, so its wall time is close to its CPU time. Run alone, the model bench takes 4.9 CPU-minutes a corner.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| osc | 3 | 50 |
+| osc | 3 | 51 |
 | model | 3 | 16 |
 | duty | 51 | 11 |
-| bias_start | 3 | 11 |
+| bias_start | 3 | 10 |
 | logic | 1 | under 1 |
 | pushing, ota, clamp, negres, trim, lower_clamp, en_reset, stress, restc | 175 | 14 |
 | fault capbank_bit6_double (model bench at three corners) | 3 | 15 |
 | fault bias_no_startup (bias_start at three corners) | 3 | 9 |
-| flow (OpenROAD flow of the trim logic and its timing) | 1 | FLOW_MIN |
+| flow (OpenROAD flow of the trim logic and its timing, two threads) | 1 | 3 wall, 5 to 6 CPU |
 | fault trim_keep_below_target (logic bench) | 1 | under 1 |
 | core configuration (DRC, LVS, extraction, core_negres) | | under 1 |
 
@@ -142,6 +142,8 @@ The model, the logic bench and their two faults take about 32 minutes, within th
 `make trim PPM=+25` runs the trim procedure with the real logic on the model against a crystal 25 ppm off with the parameters of every corner, and prints the chosen code, the residual and the test time of each; a PPM outside the range gives the saturated code and a plain message. The parameters come from `make model-params`, which runs the block simulations at each corner (about 4.5 minutes each on one core) and keeps them in `build/model/`.
 
 Longer records are make targets whose results are committed. `make osc-state` continues each corner's recorded state for 2,400 cycles and rewrites the osc bench's initial conditions. It took about 25 minutes here, the three corners in parallel, and should be rerun, more than once after a large change, whenever the regulated state moves.
+
+`make record-startup` starts the whole macro on transistors from a 10 mV kick at code 255 at ss_cold and ff_hot and runs it 1.5 ms at T/25, with the model beside it from the same kick (`doc/records/startup.md`, about 95 CPU-minutes a corner). The amplitude overshoots by 3.2% at ss_cold and settles within 2% after 820 us, and by 28.1% at ff_hot and settles after 375 us, against 5.5% and 29.5% on the model. The overshoot above 10% at ff_hot is not repaired yet (`startup_overshoot` in `signoff/pending`). `make record-code-steps` steps the code from 0 to 128, 128 to 64 and 0 to 64 at ss_cold, 1 ms each at T/40 (`doc/records/code_steps.md`, about 82 CPU-minutes a run). No CLK cycle is lost, the frequency is back within 1 ppm after at most 352 us, well inside the trim logic's 4.1 ms wait, and code 64 reads the same from above and below within 0.001 ppm. `make datasheet-runs` gives the power-down current from a transient (1.6 nA at tt, 768 nA at ff_hot), the squarer's jitter estimate from .noise (5.0 ps rms at tt, 12.9 ps at ss_cold) and the duty with 16 seeds at every corner, and draws the datasheet's plots.
 
 `make corners` runs the same three osc runs as `make check`, whose figures on this revision are in the table above (34.2 ppm at tt, 54.9 ppm at ss_cold, 15.1 ppm at ff_hot). `make mc` runs the command bench osc_seed (`benches/osc_seed.py`) for 16 seeds at each corner: each seed first runs 100 us from the recorded state with its own mismatch, then up to four more 50 us runs until XIN's mean moves less than 2 mV and the envelope less than 300 per second within the last one, and the osc deck then runs from the state that the seed reached. The table below was made before the extensions were added (`make mc`, 48 seeds, about 3.5 hours on 8 cores, each seed 28 to 45 minutes on one core):
 
@@ -162,8 +164,9 @@ Seed 1 gives no figure at tt (its envelope still moves at 890 per second after t
 | layout/ | the Magic script that draws bias and gm |
 | benches/ | one ngspice deck per bench, the bench crystal and the osc measurement |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and the layout pictures with their generator |
+| doc/ | datasheet, design review table, design notes, the records of long runs (records/), and the plots with the scripts that draw them (plots/) |
 | rtl/ | the trim logic, dectrimxtal_trim |
+| flow/ | the OpenROAD configuration, SDC and flow script of the trim logic |
 | model/ | the real-number SystemVerilog model of the macro |
 | tb/ | the trim logic's self-checking testbench around the model, its reset test and the model's figure testbench |
 | tests/ | tests of the project's own measurement code, their cases and the planted faults |

@@ -40,18 +40,19 @@ Every figure assumes the bench crystal: Lm 14.1 mH, Cm 7 fF, Rm 80 ohm (up to), 
 
 | Parameter | Conditions | ss_cold | tt | ff_hot | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Negative resistance at start-up | code 255, start-up current | RN_SS | 780 | RN_FF | ohm | `make check`, negres | extracted core |
+| Negative resistance at start-up | code 255, start-up current | 520 | 780 | 982 | ohm | `make check`, negres | extracted core |
 | Supply current at start-up | code 255, before the loop acts | 0.59 | 1.13 | 2.57 | mA | `make check`, negres | extracted core |
 | Supply current, steady | code 128, 80 ohm | 0.302 | 0.343 | 0.520 | mA | `make check`, osc | extracted core |
 | Supply current, EN low | transient, 30 to 40 us after power-up | 5.6 | 1.6 | 768 | nA | `signoff sim benches/records.toml powerdown` | schematic arrays, extracted core |
 | XIN amplitude, regulated | last 100 of 500 cycles | 0.418 | 0.409 | 0.395 | V | `make check`, osc | extracted core |
-| Crystal drive, steady | code 128 | DRV128_SS | DRV128_TT | DRV128_FF | uW | `make check`, model | model |
-| Crystal drive, steady | code 255 | DRV255_SS | DRV255_TT | DRV255_FF | uW | `make check`, model | model |
-| Crystal drive, peak of start-up | code 255 | PKDRV_SS | PKDRV_TT | PKDRV_FF | uW | `make check`, model | model |
-| Frequency at code 128, less f_rated | transient, after its -20.6 ppm trapezoidal shift is removed | FREQ_SS | 13.6 | FREQ_FF | ppm | `make check`, osc | extracted core |
+| Crystal drive, steady | code 128, transient | 69.7 | 55.9 | 43.7 | uW | `make check`, osc | extracted core |
+| Crystal drive, steady | code 128 | 67.5 | 56.0 | 44.8 | uW | `make check`, model | model |
+| Crystal drive, steady | code 255 | 113.3 | 94.4 | 73.9 | uW | `make check`, model | model |
+| Crystal drive, peak of start-up | code 255 | 126.0 | 128.3 | 124.0 | uW | `make check`, model | model |
+| Frequency at code 128, less f_rated | transient, after its -20.6 ppm trapezoidal shift is removed | -34.3 | -13.6 | +5.5 | ppm | `make check`, osc | extracted core |
 | Frequency at code 255, less f_rated | small-signal at the steady core current | -98.1 | -80.2 | -59.7 | ppm | `make model-params` | extracted core, small-signal |
 | Frequency at code 0, less f_rated | small-signal at the steady core current | +67.9 | +89.3 | +112.6 | ppm | `make model-params` | extracted core, small-signal |
-| Pushing, 1.62 to 1.98 V | code 128, small-signal | PUSH_SS | 0.05 | PUSH_FF | ppm | `make check`, pushing | extracted core |
+| Pushing, 1.62 to 1.98 V | code 128, small-signal | 0.08 | 0.05 | 0.09 | ppm | `make check`, pushing | extracted core |
 | CLK duty cycle | nominal amplitude | 49.2 | 49.9 | 49.9 | % | `make datasheet-runs`, duty | schematic squarer |
 | CLK duty cycle, 16 seeds | nominal amplitude | 48.5 to 50.0 | 49.1 to 50.7 | 49.1 to 50.6 | % | `make datasheet-runs`, duty_mismatch_corners | schematic squarer |
 | CLK jitter, estimate | rms, first stage at its switching point | 12.9 | 5.0 | 6.4 | ps | `signoff sim benches/records.toml jitter` | schematic squarer |
@@ -61,9 +62,9 @@ Every figure assumes the bench crystal: Lm 14.1 mH, Cm 7 fF, Rm 80 ohm (up to), 
 | Start-up overshoot | code 255, from a 10 mV kick | 3.2 | | 28.1 | % | `make record-startup` | extracted core |
 | Amplitude within 2%, from a 10 mV kick | code 255 | 820 | | 375 | us | `make record-startup` | extracted core |
 | Supply current, steady | code 255 | 0.475 | | 0.640 | mA | `make record-startup` | extracted core |
-| Amplitude settling, within 2% | from 1 uV | SETTLE_SS | SETTLE_TT | SETTLE_FF | ms | `make check`, model | model |
-| Bias start-up | supply ramps and EN toggle | 2.02 | 0.90 | BIAS_FF | us | `make check`, bias_start | extracted core |
-| Back to start-up current after EN | EN low then high | 2.01 | 0.89 | ENR_FF | us | `make check`, en_reset | extracted core |
+| Amplitude settling, within 2% | from 1 uV | 1.65 | 0.80 | 0.64 | ms | `make check`, model | model |
+| Bias start-up | supply ramps and EN toggle | 2.02 | 0.90 | 0.54 | us | `make check`, bias_start | extracted core |
+| Back to start-up current after EN | EN low then high | 2.01 | 0.89 | 0.54 | us | `make check`, en_reset | extracted core |
 | Residual after trim | crystals at -40, 0 and +40 ppm | 0.37 | 0.59 | 0.43 | ppm | `make check`, model | model with the trim logic |
 
 The jitter is an estimate and nothing more. ngspice has no periodic noise analysis and its devices are silent in a transient, so the squarer's first stage is linearised at its own switching point, which XIN passes at every edge, and the total output noise from 1 kHz to 20 GHz is divided by the stage's slope there (its gain at 16 MHz times the slope of a 0.40 V sine). The 400 ohm source that stands for the pin is counted as a noise source. At ss_cold the first stage runs at 0.24 uA against 9.8 uA at tt, so its gain at 16 MHz falls from 49 to 15.6 and the estimate doubles. The crystal's and the core's own noise are left out.

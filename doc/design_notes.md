@@ -95,3 +95,6 @@ Failures met while designing the first cut, each with its cause and the fix now 
 ## Records, flow and datasheet
 
 - **The code-step record first failed every run on its frequency band.** Cause: ngspice shortens its steps around each CLK edge, and the share of short steps drifts during a run, so at T/40 the trapezoidal shift taken from the nominal step wandered by more than 100 ppm (about 1,730 to 1,990 ppm). Fix: the measurement sums each step's phase, 2 atan(w h / 2), over the table's own steps and solves for the frequency of the continuous circuit. The block frequencies then scatter by about 0.2 ppm, and the code-128 start reads -34.40 ppm against -34.3 ppm from the osc bench less its shift (`make record-code-steps`, ss_cold). The same drift may move the osc bench's -20.6 ppm shift at T/400 by up to about 15%, which has not been checked; it matters most in the pulling comparison at code 255 (`make pulling`).
+- **The start-up record at T/40 would have taken about 2.8 hours a corner.** The kick run's 100 CPU-seconds at T/40 were measured on an idle machine, and with eight runs sharing the cores it took 176 to 211 s. Fix: the record runs at T/25, where growth is about 1.5% off its value at T/200 and no frequency is read, and the deck writes its table every 0.3 ms so that a stopped run keeps most of its record. It then took 88 and 96 CPU-minutes at ff_hot and ss_cold (`make record-startup`).
+- **The kick of the model and of the transistors differ.** The 34 uA pulse pair of the kick run reads 7.9 mV at XIN over the first microsecond on transistors, while the model starts from a 10 mV floor, so the model runs about 15 us ahead at ss_cold and 7 us at ff_hot. The start-up record states it and does not correct for it.
+- **The plan's rise of well under 0.3 ms from a 10 mV kick holds only at ff_hot.** At ss_cold the growth slows as the amplitude rises, and 90% is reached after 496 us on transistors and 607 us on the model (160 and 128 us at ff_hot).
