@@ -98,3 +98,4 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **The start-up record at T/40 would have taken about 2.8 hours a corner.** The kick run's 100 CPU-seconds at T/40 were measured on an idle machine, and with eight runs sharing the cores it took 176 to 211 s. Fix: the record runs at T/25, where growth is about 1.5% off its value at T/200 and no frequency is read, and the deck writes its table every 0.3 ms so that a stopped run keeps most of its record. It then took 88 and 96 CPU-minutes at ff_hot and ss_cold (`make record-startup`).
 - **The kick of the model and of the transistors differ.** The 34 uA pulse pair of the kick run reads 7.9 mV at XIN over the first microsecond on transistors, while the model starts from a 10 mV floor, so the model runs about 15 us ahead at ss_cold and 7 us at ff_hot. The start-up record states it and does not correct for it.
 - **The plan's rise of well under 0.3 ms from a 10 mV kick holds only at ff_hot.** At ss_cold the growth slows as the amplitude rises, and 90% is reached after 496 us on transistors and 607 us on the model (160 and 128 us at ff_hot).
+- **The start-up overshoot is set by the OTA's gain, not by its current limits.** Scratch copies of the tt and ff_hot model parameters were run through `tb/model_startup_trace.sv` from the 10 mV kick, outside the targets. Scaling ota_isource alone by 2 to 8 changed nothing (16.6% at tt, 29.5% at ff_hot), because the OTA never reaches its current limit on the way up: at 5.3 uS it gives about 0.5 uA for 0.1 V of error against 0.82 uA of limit. Scaling gm with both limits by 2 gave 10.7% and 18.3%, and by 4 gave 6.5% and 10.8%. A linear rise of gm also raises the loop's crossover by the same factor where the built loop has least margin, so the repair has to add current only at large error, for example a second pair with a built-in offset, and the model needs the same shape. It is not built yet (`startup_overshoot`).
