@@ -58,10 +58,10 @@ Every figure assumes the bench crystal: Lm 14.1 mH, Cm 7 fF, Rm 80 ohm (up to), 
 | CLK jitter, estimate | rms, first stage at its switching point | 12.9 | 5.0 | 6.4 | ps | `signoff sim benches/records.toml jitter` | schematic squarer |
 | Start-up, 1 uV to 90% | code 255, 80 ohm | 1.24 | 0.62 | 0.42 | ms | `make check`, model | model |
 | Start-up overshoot | of the regulated amplitude | 5.5 | 16.6 | 29.5 | % | `make check`, model | model |
-| Start-up from a 10 mV kick to 90% | code 255, 80 ohm | 496 | | 160 | us | `make record-startup` | extracted core |
-| Start-up overshoot | code 255, from a 10 mV kick | 3.2 | | 28.1 | % | `make record-startup` | extracted core |
-| Amplitude within 2%, from a 10 mV kick | code 255 | 820 | | 375 | us | `make record-startup` | extracted core |
-| Supply current, steady | code 255 | 0.475 | | 0.640 | mA | `make record-startup` | extracted core |
+| Start-up from a 10 mV kick to 90% | code 255, 80 ohm | 496 | not run | 160 | us | `make record-startup` | extracted core |
+| Start-up overshoot | code 255, from a 10 mV kick | 3.2 | not run | 28.1 | % | `make record-startup` | extracted core |
+| Amplitude within 2%, from a 10 mV kick | code 255 | 820 | not run | 375 | us | `make record-startup` | extracted core |
+| Supply current, steady | code 255 | 0.475 | not run | 0.640 | mA | `make record-startup` | extracted core |
 | Amplitude settling, within 2% | from 1 uV | 1.65 | 0.80 | 0.64 | ms | `make check`, model | model |
 | Bias start-up | supply ramps and EN toggle | 2.02 | 0.90 | 0.54 | us | `make check`, bias_start | extracted core |
 | Back to start-up current after EN | EN low then high | 2.01 | 0.89 | 0.54 | us | `make check`, en_reset | extracted core |
@@ -69,9 +69,9 @@ Every figure assumes the bench crystal: Lm 14.1 mH, Cm 7 fF, Rm 80 ohm (up to), 
 
 The jitter is an estimate and nothing more. ngspice has no periodic noise analysis and its devices are silent in a transient, so the squarer's first stage is linearised at its own switching point, which XIN passes at every edge, and the total output noise from 1 kHz to 20 GHz is divided by the stage's slope there (its gain at 16 MHz times the slope of a 0.40 V sine). The 400 ohm source that stands for the pin is counted as a noise source. At ss_cold the first stage runs at 0.24 uA against 9.8 uA at tt, so its gain at 16 MHz falls from 49 to 15.6 and the estimate doubles. The crystal's and the core's own noise are left out.
 
-The start-up record was run at ss_cold and ff_hot only, so its tt cells are empty. At ff_hot the amplitude peaks at 0.502 V, 28% above its regulated 0.392 V, while the regulator steals most of the core current and the supply falls from 2.58 mA to about 0.35 mA, then settles at 0.64 mA. The model beside it gives 29.5%. The step of that record is T/25, which shifts every resonance by about -330 ppm, so it gives no frequency.
+The start-up record was run at ss_cold and ff_hot only. At ff_hot the amplitude peaks at 0.502 V, 28% above its regulated 0.392 V, while the regulator steals most of the core current and the supply falls from 2.58 mA to about 0.35 mA, then settles at 0.64 mA. The model beside it gives 29.5%. The step of that record is T/25, which shifts every resonance by about -330 ppm, so it gives no frequency.
 
-The power-down current at ff_hot is leakage of the core's and the arrays' devices at 125 C. With EN low CLK stays below 1 mV at every corner in the same run.
+The power-down current rises to 768 nA at ff_hot, where device leakage at 125 C dominates. The current has not been broken down by device, and the 5.6 nA at ss_cold, above the 1.6 nA at tt, has not been traced. With EN low CLK stays below 1 mV at every corner in the same run.
 
 ## Amplitude loop
 
