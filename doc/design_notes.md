@@ -99,3 +99,4 @@ Failures met while designing the first cut, each with its cause and the fix now 
 - **The kick of the model and of the transistors differ.** The 34 uA pulse pair of the kick run reads 7.9 mV at XIN over the first microsecond on transistors, while the model starts from a 10 mV floor, so the model runs about 15 us ahead at ss_cold and 7 us at ff_hot. The start-up record states it and does not correct for it.
 - **The plan's rise of well under 0.3 ms from a 10 mV kick holds only at ff_hot.** At ss_cold the growth slows as the amplitude rises, and 90% is reached after 496 us on transistors and 607 us on the model (160 and 128 us at ff_hot).
 - **The start-up overshoot is set by the OTA's gain, not by its current limits.** Scratch copies of the tt and ff_hot model parameters were run through `tb/model_startup_trace.sv` from the 10 mV kick, outside the targets. Scaling ota_isource alone by 2 to 8 changed nothing (16.6% at tt, 29.5% at ff_hot), because the OTA never reaches its current limit on the way up: at 5.3 uS it gives about 0.5 uA for 0.1 V of error against 0.82 uA of limit. Scaling gm with both limits by 2 gave 10.7% and 18.3%, and by 4 gave 6.5% and 10.8%. A linear rise of gm also raises the loop's crossover by the same factor where the built loop has least margin, so the repair has to add current only at large error, for example a second pair with a built-in offset, and the model needs the same shape. It is not built yet (`startup_overshoot`).
+- **A boost that adds OTA current only at large error, tried on a scratch netlist.** A comparator pair (lvt pfets on VPK and VRF, tail of two 0.8% units of the PB mirror, nfet mirror load) switches a sink of eight IBR units out of P1, so the OTA's pull-up mirror charges VOTA several times faster while the detector error is above the comparator's built-in offset. The runs used a copy of the regulator netlist outside the repository and a 450 us copy of the start-up record at T/25 (`signoff sim` on a scratch configuration, about 27 CPU-minutes a corner). With a 3:1 width ratio in the pair the threshold lay near the peak error, the comparator output never rose above 0.07 V and nothing changed (29.6% at ff_hot, 15.3% at tt, overshoot against the level at 450 us). With 1.5:1 the overshoot fell to 19.8% at ff_hot and 9.4% at tt, with the peak at 0.469 V and 0.445 V. But at tt the comparator output still sat at 0.29 to 0.43 V at 440 us, close to the switch's threshold, so the boost would leak into the steady loop and move its set point. A sink large enough to hold ff_hot under 10% and a threshold with margin at every corner and seed are still to be found, and the model needs the same boost before the change can be kept. Nothing of this is in the product yet.
