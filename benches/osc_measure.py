@@ -74,6 +74,12 @@ def cycle_amplitudes(time, signal, bounds):
     return starts, np.array(swings)
 
 
+def cumulative_charge(time, current):
+    """Running integral of current over time at each sample, by the trapezoidal rule."""
+    steps = 0.5 * (current[1:] + current[:-1]) * np.diff(time)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
 def envelope_rate(times, heights):
     """Exponential growth rate of the peaks in 1/s (negative for decay), by a least-squares fit of their logarithm."""
     if len(heights) < 10 or np.any(heights <= 0):

@@ -73,12 +73,6 @@ def recovery(ends, values, final, band, step_at, stop):
     return float(ends[np.nonzero(outside)[0][-1]] - step_at), held
 
 
-def supply_charge(time, idd):
-    """Cumulative charge drawn from the supply; the branch current of vsupply is negative when it supplies."""
-    current = -idd
-    return np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
-
-
 def mean_supply(time, charge, starts, stops):
     return (np.interp(stops, time, charge) - np.interp(starts, time, charge)) / (stops - starts)
 
@@ -111,10 +105,10 @@ def measure(table):
     # AMPLITUDE
     final_span = cycle_start >= stop - FINAL_SPAN
     final_xin = float(np.mean(swings[final_span]))
-    starts, stops = block_ends(len(after), AMPLITUDE_BLOCK)
+    block_first, block_last = block_ends(len(after), AMPLITUDE_BLOCK)
     first = after[0]
-    block_amplitude = np.array([swings[first + a:first + b].mean() for a, b in zip(starts, stops)])
-    block_stop = cycle_stop[first + stops - 1]
+    block_amplitude = np.array([swings[first + a:first + b].mean() for a, b in zip(block_first, block_last)])
+    block_start, block_stop = cycle_start[first + block_first], cycle_stop[first + block_last - 1]
     amplitude_recovery, amplitude_held = recovery(block_stop, block_amplitude, final_xin, AMPLITUDE_BAND, step_at, stop)
 
     # FREQUENCY, LESS THE TRAPEZOIDAL SHIFT
@@ -141,10 +135,9 @@ def measure(table):
     missing = int(np.sum(np.maximum(np.rint(intervals / period) - 1, 0)))
 
     # SUPPLY AND CORE OFF TIME
-    charge = supply_charge(time, table["idd"])
+    # The branch current of vsupply is negative when it supplies.
+    charge = osc_measure.cumulative_charge(time, -table["idd"])
     final_supply = float(mean_supply(time, charge, stop - FINAL_SPAN, stop))
-    starts, stops = block_ends(len(after), AMPLITUDE_BLOCK)
-    block_start, block_stop = cycle_start[first + starts], cycle_stop[first + stops - 1]
     block_supply = mean_supply(time, charge, block_start, block_stop)
     # The floor is the lowest block of the whole run, so a step from a lower, regulated current does not count as off.
     whole = np.arange(0, len(cycle_start) - AMPLITUDE_BLOCK + 1, AMPLITUDE_BLOCK)

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model_figures  # noqa: E402
-from osc_measure import MeasureError, cycle_amplitudes, cycle_bounds, read_table  # noqa: E402
+from osc_measure import MeasureError, cumulative_charge, cycle_amplitudes, cycle_bounds, read_table  # noqa: E402
 
 COLUMNS = ("time", "imot", "xin", "idd")
 RM = 80.0                      # ohm, ESR of the bench crystal
@@ -35,12 +35,6 @@ def block_means(values, size):
     return values[:blocks * size].reshape(blocks, size).mean(axis=1)
 
 
-def charge_at(time, current):
-    """Cumulative charge delivered by the supply at each sample, by the trapezoidal rule."""
-    steps = 0.5 * (current[1:] + current[:-1]) * np.diff(time)
-    return np.concatenate(([0.0], np.cumsum(steps)))
-
-
 def transistor_envelope(table):
     """Envelope points (about 1 us each): time, XIN amplitude, crystal drive and supply current."""
     time = table["time"]
@@ -52,7 +46,7 @@ def transistor_envelope(table):
     blocks = len(starts) // BLOCK
     edges = bounds[::BLOCK][:blocks + 1]
     supply = -table["idd"]
-    charge = charge_at(time, supply)
+    charge = cumulative_charge(time, supply)
     return {
         "time": block_means(starts, BLOCK),
         "xin": block_means(xin, BLOCK),
