@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := build/layout/bias.mag build/layout/gm.mag
 
 .PHONY: all netlist drawn layout typ corners mc crossings pulling check test signoff clean osc-state \
-        model-bench model-params logic-bench trim flow
+        model-bench model-params logic-bench trim flow flow-bench help datasheet-runs record-code-steps record-startup
 
 all: netlist drawn
 
