@@ -266,7 +266,7 @@ The drawn and extracted core was read and run after it was signed off: netlists,
      - Trim and pushing are said to be "at the steady core current" but are taken where the small-signal -Re Zc equals 80 ohm, at a sixth of the oscillation's DC current.
      - moderate
      - The method stays. It is named as the effective transconductance of steady oscillation, and the model bench prints the DC core current of that point beside the oscillation's. The model's absolute frequency carries the same offset, which does not enter the residual.
-     - ``trim``, ``pushing``, ``model``. ``make pulling``: at code 255 the transient, less its -20.6 ppm trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than small-signal at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm against -80.2, -98.1 and -59.7 ppm), and trim_down keeps 30.2, 48.1 and 9.7 ppm beyond 50 ppm, more than each difference. At code 0 no corner settled within four extensions (envelope at 4,034, 1,852 and -3,138 per second at tt, ss_cold and ff_hot), so there is no figure (``record_pulling``).
+     - ``trim``, ``pushing``, ``model``. ``make pulling``: at code 255 the transient, less its -20.6 ppm trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than small-signal at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm against -80.2, -98.1 and -59.7 ppm), and trim_down keeps 30.2, 48.1 and 9.7 ppm beyond 50 ppm, more than each difference. At code 0 no corner settled within four extensions (envelope at 4,034, 1,852 and -3,138 per second at tt, ss_cold and ff_hot), and at ff_hot the amplitude loop fails to settle: XIN's mean read 0.32, 0.50, 0.36 and 0.50 V from one run to the next (``record_pulling``).
    * - R5-5
      - negres accepts the false state of the constant-gm loop (PG at -0.96 V, 8 mA).
      - moderate
@@ -292,3 +292,8 @@ The drawn and extracted core was read and run after it was signed off: netlists,
      - serious
      - The model carries the OTA's clamps and its slew as built and prints the overshoot and the settling time to within 2%. The regulator is not changed yet.
      - ``model`` bench: overshoot and settling at every corner (README). ``make record-startup`` on transistors from the 10 mV kick at code 255: 28.1% at ff_hot, within 2% after 375 us, and 3.2% at ss_cold, within 2% after 820 us, against 29.5% and 5.5% on the model beside it. The overshoot stays above 10% at ff_hot, and on the model at tt, until the regulator is changed (pending ``startup_overshoot``).
+   * - R5-10
+     - The datasheet called the loop stable at every corner; at ff_hot it keeps cycling at codes 0 and 32. VREF's need while EN is high and switch_stress's condition were unstated.
+     - moderate
+     - Documents corrected.
+     - ``make pulling``, code 0, ff_hot (``record_pulling``).

@@ -27,7 +27,7 @@ The datasheet (`doc/datasheet.md`) gives the electrical characteristics over the
 | XIN | analog | 0 to VDD | crystal, gate of the core |
 | XOUT | analog | 0 to VDD | crystal, drain of the core |
 | EN | digital input | VDD levels | high runs the oscillator; low turns every current off and holds CLK low |
-| VREF | analog input | 1.20 V | bandgap reference; the regulated XIN amplitude is VREF/3 |
+| VREF | analog input | 1.20 V | bandgap reference; the regulated XIN amplitude is VREF/3. It must be at 1.20 V whenever EN is high: without it the regulator takes the start-up current and the oscillator may not start |
 | CODE[7:0] | digital input | VDD levels | load code; 0 is the least capacitance and the highest frequency |
 | TEST | digital input | VDD levels | high opens the amplitude loop so that ATEST sets the core current; low in use |
 | ATEST | analog input | 0 to VDD | steal-device gate while TEST is high |
@@ -55,7 +55,7 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | ota_tail_margin: OTA tail vds less vdsat | at least 0.1 V | 0.67 V | 0.41 V | ss_cold | schematic regulator | met |
 | bias_startup: supply ramps and EN toggle | at most 10 us | 0.90 us | 2.02 us | ss_cold | extracted | met |
 | resistor_tc: res_xhigh_po against the kit's coefficient | at most 0.1% | | 0.022% | ss_cold, 125 C | schematic and extracted | met |
-| switch_stress: capacitor-bank switch voltage | at most 1.98 V | 0.88 V | 0.88 V | ff_hot | schematic | met |
+| switch_stress: capacitor-bank switch voltage, steady oscillation with 0.5 V peak on the pin | at most 1.98 V | 0.88 V | 0.88 V | ff_hot | schematic | met |
 | steal_headroom: core current left at the upper clamp | at most 0.5% | 0.0015% | 0.20% | ff_hot | extracted core | met |
 | steal_headroom_mismatch (16 seeds at every corner) | at most 0.5% | | 0.24% | ff_hot, seed 1 | extracted core | met |
 | rest_steal: steal current at rest (16 seeds at every corner) | at most 2% of I_B | 0.78 to 1.46% | 1.49% | ff_hot, seed 1 | extracted core | met |
@@ -63,7 +63,7 @@ The figures below come from `make check` (`signoff run signoff/dectrimxtal.toml`
 | trim_residual: after the trim procedure, crystals at -40, 0 and +40 ppm | at most 3 ppm | 0.59 ppm | 0.59 ppm | tt | model | met |
 | startup: 1 uV to 90% of final amplitude, code 255, 80 ohm | at most 3 ms | 0.62 ms | 1.24 ms | ss_cold | model | met |
 | startup_stretch (printed, gates nothing) | at most 1.5 ms | 0.62 ms | 1.24 ms | ss_cold | model | met |
-| amplitude_loop: phase margin of the linearised envelope loop | at least 45 deg | 66.2 deg | 64.1 deg | ss_cold | model | met on the model; the built loop measures about 38 deg at ff_hot (below) |
+| amplitude_loop: phase margin of the linearised envelope loop | at least 45 deg | 66.2 deg | 64.1 deg | ss_cold | model | met on the model; the built loop measures about 38 deg at ff_hot and fails to settle there at low codes (below) |
 | model_agreement: envelope growth after a 10 mV kick, 500 cycles | at most 20% | 3.6% | 6.5% | ss_cold | model against extracted core | met |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknowns | 0, 159, 0 | | | RTL with the model in Verilator, reset test in Icarus | met |
 | flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 | | 29.17 ns | slow | routed trim logic, OpenSTA | met |
@@ -78,11 +78,12 @@ Notes on these figures:
 - The start-up supply current of the whole macro printed by negres is 0.59 mA at ss_cold, 1.13 mA at tt and 2.57 mA at ff_hot. The bias draws about 114 uA at tt, over the plan's 35 uA budget, because its pair and mirrors were sized for matching; the supply_current row is met, and the macro misses the 0.30 mA design target.
 - The extracted core's start-up gm is within 0.3% of the schematic's at every corner (`core_negres` run on both).
 - The frequency error is a magnitude and includes the -20.6 ppm that the trapezoidal rule at a step of T/400 puts on every resonance. The osc bench prints it only if the crystal-current envelope over the last 400 cycles decays slower than Rm/(4 Lm) = 1,420 per second, and, over the last 100 cycles, XIN is within 25% of VREF/3 and the envelope moves less than 300 per second. It starts from the regulated state that `make osc-state` records (`benches/osc_state.spice`), regenerated for this revision on the extracted core.
-- Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current. The DC core current at that point (about 31 uA at code 128) is a sixth of the oscillation's, because the point stands for the core's effective transconductance in steady oscillation. `make pulling` runs the osc bench at codes 0 and 255 to check it. At code 255 the transient, less its trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than the small-signal figure at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm), which trim_down's margins beyond 50 ppm cover. At code 0 no corner settled (`record_pulling`).
+- Trim and pushing are taken from the small-signal impedance between the pins at the steady core current, where -Re Zc at that code is 80 ohm. TEST and ATEST set that current. The DC core current at that point (about 31 uA at code 128) is a sixth of the oscillation's, because the point stands for the core's effective transconductance in steady oscillation. `make pulling` runs the osc bench at codes 0 and 255 to check it. At code 255 the transient, less its trapezoidal shift, pulls 8.3, 8.9 and 5.5 ppm less than the small-signal figure at tt, ss_cold and ff_hot (-71.9, -89.2 and -54.2 ppm), which trim_down's margins beyond 50 ppm cover. At code 0 no corner settled within four extensions, and at ff_hot the amplitude loop fails to settle (below, `record_pulling`).
 - The model takes its parameters from block simulations made in the same bench at its corner (`benches/model_params.py`): the load array alone at all 256 codes and the macro's admittance matrix between the pins at nine anchor codes, from which the reactance of every code is built where -Re Zc is 80 ohm, Rn and gm against core current at codes 0, 128 and 255, the detector's gain, the OTA, its clamps and the loop filter, the squarer, and the core's compression in oscillation (core_eta 0.76, 0.80 and 0.72 at tt, ss_cold and ff_hot). Model figures at tt, ss_cold and ff_hot: overshoot after start-up 16.6%, 5.5% and 29.5% (peak XIN 0.48, 0.43 and 0.52 V, settling to 2% in 0.80, 1.65 and 0.64 ms), crystal drive in steady state 26.7, 31.0 and 22.4 uW at code 0, 56.0, 67.5 and 44.8 uW at code 128, and 94.4, 113.3 and 73.9 uW at code 255, and 128, 126 and 124 uW at the peak of start-up. The overshoot is over the 10% design target at tt and ff_hot, and the regulator is not changed yet.
 - Frequency before and after trim: the crystals' tolerance is 40 ppm, which with the code at 128 leaves 62.5, 83.0 and 40.4 ppm of error at tt, ss_cold and ff_hot; the trim leaves 0.59, 0.37 and 0.43 ppm. `make trim PPM=+25` on the parameters of this revision chooses codes 132, 99 and 174 and leaves +0.14, +0.39 and +0.10 ppm. A search takes 528 ms of test time, over the 0.4 s aimed at, because the upper bits count over 2^15 reference periods and a shorter window would risk the 3 ppm row (`doc/design_notes.md`).
 - The model's frequency at code 128 is -22.5 ppm at tt against -13.6 ppm from the osc bench once its -20.6 ppm trapezoidal shift is removed. The 8.9 ppm is the offset of the small-signal linearisation, which the model shares with the trim bench and which does not enter the residual, because the procedure counts the real frequency.
-- The built amplitude loop has less margin than the model at ff_hot. Its gain was measured open loop on the extracted core, with a 5 mV sine on the steal gate at two frequencies a corner (scratch runs described in `doc/design_notes.md`, outside CI): it crosses 1 with about 68, 57 and 38 deg at ss_cold, tt and ff_hot, against the model's 64, 66 and 69 deg, because the detector lags the crystal's amplitude by 16 to 33 deg near crossover, which the model leaves out. The amplitude_loop row is met on the model as the specification defines it, but the built loop misses 45 deg at ff_hot, and the model's answer to a 1% VREF step peaks later than the loop_step record (85.5 against 49 us at tt, 48.5 against 17 us at ff_hot). Both stay open (`model_loop_step` in `signoff/pending`). Three regulator changes were tried and not kept, a degenerated OTA, a 100 us coupling high pass and a fast coupling network with a bypassed tap, so the row stays unmet at about 38 deg at ff_hot. The AC-coupled detector reads a rise of core current as a fall of amplitude (-0.25 V/mA at ff_hot below its coupling corner), which is positive feedback around the OTA's proportional path, and a detector that reads the fundamental is left until the rest of the specification is built (`doc/design_notes.md`).
+- The built amplitude loop has less margin than the model at ff_hot. Its gain was measured open loop on the extracted core, with a 5 mV sine on the steal gate at two frequencies a corner (scratch runs described in `doc/design_notes.md`, outside CI): it crosses 1 with about 68, 57 and 38 deg at ss_cold, tt and ff_hot, against the model's 64, 66 and 69 deg, because the detector lags the crystal's amplitude by 16 to 33 deg near crossover, which the model leaves out. The amplitude_loop row is met on the model as the specification defines it, but the built loop misses 45 deg at ff_hot, and the model's answer to a 1% VREF step peaks later than the loop_step record (85.5 against 49 us at tt, 48.5 against 17 us at ff_hot). Both stay open (`model_loop_step` in `signoff/pending`). At code 128 the built loop settles at every corner (loop_step record above). At ff_hot it fails to settle at low codes: at codes 0 and 32 the XIN amplitude keeps cycling. At code 0 and ff_hot the osc bench of `make pulling` read XIN's mean at 0.32, 0.50, 0.36 and 0.50 V from one run to the next, and the envelope still moved at -3,138 per second over its last 100 cycles (`record_pulling`). Three regulator changes were tried and not kept, a degenerated OTA, a 100 us coupling high pass and a fast coupling network with a bypassed tap, so the row stays unmet at about 38 deg at ff_hot. The AC-coupled detector reads a rise of core current as a fall of amplitude (-0.25 V/mA at ff_hot below its coupling corner), which is positive feedback around the OTA's proportional path, and a detector that reads the fundamental is left until the rest of the specification is built (`doc/design_notes.md`).
+- switch_stress is taken by the stress bench at code 0 with 0.5 V peak on the pin, so it holds in steady oscillation only. The start-up overshoot at low codes swings the pins nearly from rail to rail, so an off switch then sees nearly VDD.
 - Rows beyond the specification's (amplitude, switch stress, steal headroom, rest steal, EN reset, tail margin, resistor coefficient, and the mismatch rows at every corner) are the project's own.
 
 Crossings run once outside CI with `make crossings` (`benches/crossings.toml`, extracted core, no mismatch). Every block works at each of them and meets its rows:

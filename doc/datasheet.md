@@ -2,7 +2,7 @@
 
 dectrimxtal is a 16 MHz Pierce crystal oscillator hard macro for SKY130 microcontrollers on a 1.8 V supply. An NMOS transconductor with a pfet_01v8 current-source load drives the crystal between XIN and XOUT. Its start-up current comes from a constant-gm bias, so the start-up gm tracks 1/R of a res_xhigh_po resistor over process and temperature. Once the crystal rings, a source-follower peak detector and an OTA steal bias current until the XIN amplitude is VREF/3. Binary-weighted MIM arrays on both pins set the load capacitance from an 8-bit code, and an AC-coupled self-biased squarer delivers CLK. A separate trim logic block counts CLK against a 1 MHz tester clock and finds the code that a tester fuses.
 
-The oscillator starts because the core's negative resistance at start-up current is at least 520 ohm at every corner with the load code at its maximum, more than six times the crystal's 80 ohm. The amplitude then settles because the regulator lowers the core current until the core's negative resistance equals the crystal's loss. CLK is valid once XIN has reached its regulated amplitude; the first edges after EN rises come from a growing signal and must not be counted.
+The oscillator starts because the core's negative resistance at start-up current is at least 520 ohm at every corner with the load code at its maximum, more than six times the crystal's 80 ohm. The amplitude then settles because the regulator lowers the core current until the core's negative resistance equals the crystal's loss, except at ff_hot and low codes, where it keeps cycling (Amplitude loop). CLK is valid once XIN has reached its regulated amplitude; the first edges after EN rises come from a growing signal and must not be counted.
 
 Every figure below names its run and whether it comes from the model, from schematics or from the extracted core (bias and gm drawn and extracted with capacitance, regulator, squarer and arrays as schematics). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 125 C, resistors and MIM low).
 
@@ -14,7 +14,7 @@ Every figure below names its run and whether it comes from the model, from schem
 | XIN | analog | 0 to VDD | crystal, gate of the core |
 | XOUT | analog | 0 to VDD | crystal, drain of the core |
 | EN | input | VDD levels | high runs the oscillator; low turns every current off and holds CLK low |
-| VREF | analog input | 1.20 V | reference from a bandgap; the regulated XIN amplitude is VREF/3 |
+| VREF | analog input | 1.20 V | reference from a bandgap; the regulated XIN amplitude is VREF/3. It must be at 1.20 V whenever EN is high: without it the regulator takes the start-up current and the oscillator may not start |
 | CODE[7:0] | input | VDD levels | load code; 0 is the least capacitance and the highest frequency |
 | TEST | input | VDD levels | high opens the amplitude loop so that ATEST sets the core current; tie low in use |
 | ATEST | analog input | 0 to VDD | steal-device gate while TEST is high |
@@ -51,7 +51,7 @@ Every figure assumes the bench crystal: Lm 14.1 mH, Cm 7 fF, Rm 80 ohm (up to), 
 | Crystal drive, peak of start-up | code 255 | 126.0 | 128.3 | 124.0 | uW | `make check`, model | model |
 | Frequency at code 128, less f_rated | transient, after its -20.6 ppm trapezoidal shift is removed | -34.3 | -13.6 | +5.5 | ppm | `make check`, osc | extracted core |
 | Frequency at code 255, less f_rated | small-signal at the steady core current | -98.1 | -80.2 | -59.7 | ppm | `make model-params` | extracted core, small-signal |
-| Frequency at code 0, less f_rated | small-signal at the steady core current | +67.9 | +89.3 | +112.6 | ppm | `make model-params` | extracted core, small-signal |
+| Frequency at code 0, less f_rated | small-signal at the steady core current, which the loop does not settle to at ff_hot (Amplitude loop) | +67.9 | +89.3 | +112.6 | ppm | `make model-params` | extracted core, small-signal |
 | Pushing, 1.62 to 1.98 V | code 128, small-signal | 0.08 | 0.05 | 0.09 | ppm | `make check`, pushing | extracted core |
 | CLK duty cycle | nominal amplitude | 49.2 | 49.9 | 49.9 | % | `make datasheet-runs`, duty | schematic squarer |
 | CLK duty cycle, 16 seeds | nominal amplitude | 48.5 to 50.0 | 49.1 to 50.7 | 49.1 to 50.6 | % | `make datasheet-runs`, duty_mismatch_corners | schematic squarer |
@@ -75,7 +75,7 @@ The power-down current rises to 768 nA at ff_hot, where device leakage at 125 C 
 
 ## Amplitude loop
 
-The loop's phase margin on the linearised envelope model is 64.1, 66.2 and 68.9 deg at ss_cold, tt and ff_hot (`make check`, model). The built loop has less. Its gain measured open loop at the steal gate on the extracted core crosses 1 with about 68, 57 and 38 deg at the same corners, because the AC-coupled detector reads a rise of core current as a fall of amplitude. The loop is stable at every corner, and its answer to a 1% step of VREF turns once at tt and ff_hot (first peak 1.23% at 49 us and 1.50% at 17 us) and approaches without a turn at ss_cold (`signoff sim benches/records.toml loop_step`). The start-up overshoot above 10% at tt and ff_hot is also not yet repaired. Both stand open in the project's pending list.
+The loop's phase margin on the linearised envelope model at code 128 is 64.1, 66.2 and 68.9 deg at ss_cold, tt and ff_hot (`make check`, model). The built loop has less. Its gain measured open loop at the steal gate on the extracted core at code 128 crosses 1 with about 68, 57 and 38 deg at the same corners, because the AC-coupled detector reads a rise of core current as a fall of amplitude. At code 128 the loop settles at every corner: its answer to a 1% step of VREF turns once at tt and ff_hot (first peak 1.23% at 49 us and 1.50% at 17 us) and approaches without a turn at ss_cold (`signoff sim benches/records.toml loop_step`). At ff_hot it fails to settle at low codes: at codes 0 and 32 the XIN amplitude keeps cycling. At code 0 and ff_hot the osc bench of `make pulling` read XIN's mean at 0.32, 0.50, 0.36 and 0.50 V from one run to the next, and the crystal current's envelope still moved at -3,138 per second over its last 100 cycles. The start-up overshoot above 10% at tt and ff_hot is also not yet repaired. These stand open in the project's pending list.
 
 ## Trim procedure
 
