@@ -83,7 +83,7 @@ Notes on these figures:
 - Frequency before and after trim: the crystals' tolerance is 40 ppm, which with the code at 128 leaves 62.5, 83.0 and 40.4 ppm of error at tt, ss_cold and ff_hot; the trim leaves 0.59, 0.37 and 0.43 ppm. `make trim PPM=+25` on the parameters of this revision chooses codes 132, 99 and 174 and leaves +0.14, +0.39 and +0.10 ppm. A search takes 528 ms of test time, over the 0.4 s aimed at, because the upper bits count over 2^15 reference periods and a shorter window would risk the 3 ppm row (`doc/design_notes.md`).
 - The model's frequency at code 128 is -22.5 ppm at tt against -13.6 ppm from the osc bench once its -20.6 ppm trapezoidal shift is removed. The 8.9 ppm is the offset of the small-signal linearisation, which the model shares with the trim bench and which does not enter the residual, because the procedure counts the real frequency.
 - The built amplitude loop has less margin than the model at ff_hot. Its gain was measured open loop on the extracted core, with a 5 mV sine on the steal gate at two frequencies a corner (scratch runs described in `doc/design_notes.md`, outside CI): it crosses 1 with about 68, 57 and 38 deg at ss_cold, tt and ff_hot, against the model's 64, 66 and 69 deg, because the detector lags the crystal's amplitude by 16 to 33 deg near crossover, which the model leaves out. The amplitude_loop row is met on the model as the specification defines it, but the built loop misses 45 deg at ff_hot, and the model's answer to a 1% VREF step peaks later than the loop_step record (85.5 against 49 us at tt, 48.5 against 17 us at ff_hot). Both stay open (`model_loop_step` in `signoff/pending`). At code 128 the built loop settles at every corner (loop_step record above). At ff_hot it fails to settle at low codes: at codes 0 and 32 the XIN amplitude keeps cycling. At code 0 and ff_hot the osc bench of `make pulling` read XIN's mean at 0.32, 0.50, 0.36 and 0.50 V from one run to the next, and the envelope still moved at -3,138 per second over its last 100 cycles (`record_pulling`). Three regulator changes were tried and not kept, a degenerated OTA, a 100 us coupling high pass and a fast coupling network with a bypassed tap, so the row stays unmet at about 38 deg at ff_hot. The AC-coupled detector reads a rise of core current as a fall of amplitude (-0.25 V/mA at ff_hot below its coupling corner), which is positive feedback around the OTA's proportional path, and a detector that reads the fundamental is left until the rest of the specification is built (`doc/design_notes.md`).
-- switch_stress is taken by the stress bench at code 0 with 0.5 V peak on the pin, so it holds in steady oscillation only. The start-up overshoot at low codes swings the pins nearly from rail to rail, so an off switch then sees nearly VDD.
+- switch_stress comes from the stress bench at code 0, under the condition its row gives. The start-up overshoot at low codes swings the pins nearly from rail to rail, so an off switch then sees nearly VDD.
 - Rows beyond the specification's (amplitude, switch stress, steal headroom, rest steal, EN reset, tail margin, resistor coefficient, and the mismatch rows at every corner) are the project's own.
 
 Crossings run once outside CI with `make crossings` (`benches/crossings.toml`, extracted core, no mismatch). Every block works at each of them and meets its rows:
